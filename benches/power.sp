@@ -23,22 +23,25 @@ CLN outn 0 200f
 
 .control
 set num_threads=1
-save vdd#branch vdd
+save vdd#branch
 tran 2p 300n 0 5p
 meas tran idd0 avg vdd#branch from=250n to=300n
-let p0 = -idd0 * v(vdd)[0] * 1e3
-let vsup = v(vdd)[0]
+let vsup = @vdd[dc]
+let p0 = -idd0 * vsup * 1e3
+* a plain variable outlives the plot of its analysis
+set p0_s = "$&p0"
 alter VB2 dc=$&vsup
 alter VB1 dc=$&vsup
 alter VB0 dc=$&vsup
 tran 2p 300n 0 5p
 meas tran idd7 avg vdd#branch from=250n to=300n
-let p7 = -idd7 * v(vdd)[0] * 1e3
-let pmax = p0
-if p7 > p0
+let vsup = @vdd[dc]
+let p7 = -idd7 * vsup * 1e3
+let pmax = $p0_s
+if p7 > pmax
   let pmax = p7
 end
-echo "p_code0_mw = $&p0"
+echo "p_code0_mw = $p0_s"
 echo "p_code7_mw = $&p7"
 echo "p_mw = $&pmax"
 .endc
