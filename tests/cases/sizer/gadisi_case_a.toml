@@ -1,0 +1,33 @@
+# GADISI study case A ("least tolerance", its Table 3): square coil at its Table 1 parameters,
+# 1.5 um spacing, 0.8 GHz; the search problem is its Table 2 (7 nH +-2.5%, its grid and bounds).
+name = "GADISI case A (square)"
+technology = "gadisi_table1.toml"
+
+[target]
+inductance_nh = 7.0
+tolerance = 0.025
+frequency_ghz = 0.8
+drive = "single-ended"      # the study's Q: the pi-model with one port grounded (its eqs. 6-8)
+
+[search]
+sides = [4]
+turns_min = 1.5             # the study's half turns, 1.5 to 15.5 in steps of 1.0 (Table 2)
+turns_max = 15.5
+turn_step = 1.0
+width_min_um = 5.0
+width_max_um = 50.0
+d_in_min_um = 20.0
+d_in_max_um = 250.0
+spacing_um = 1.5
+grid_um = 0.25
+
+[coil]
+sides = 4
+turns = 4.5
+width_um = 11.0
+d_in_um = 149.5
+
+[expect]                    # Table 3, case A
+d_out_um = 259.0
+inductance_nh = 7.00
+q = 3.90
