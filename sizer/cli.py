@@ -12,7 +12,7 @@ import shlex
 import sys
 
 from .case import InputError, read_case
-from .netlist import coil_netlist, differential_q, resistance_for_q, write_atomic
+from .netlist import coil_netlist, differential_q, resistance_for_q, series_r_at, write_atomic
 from .problem import Evaluator
 from .search import enumerate_grid, size
 
@@ -95,7 +95,7 @@ def run(argv):
     if problem.q_cap:
         r_cap = resistance_for_q(problem, best, problem.q_cap)
         print(f"Q cap {problem.q_cap:g}: Rs giving it {r_cap:.4f} ohm; netlist Q at -40/27/85 C: " + ", ".join(
-            f"{differential_q(problem, best, max(r_cap, best['rs'] * (1 + tech.tc1 * (t - tech.tnom_c)))):.3f}"
+            f"{differential_q(problem, best, series_r_at(problem, best, t)):.3f}"
             for t in (-40.0, 27.0, 85.0)))
     if args.out:
         command = "python3 -m sizer " + " ".join(shlex.quote(a) for a in argv)

@@ -4,17 +4,23 @@
     TP - L/2 - R/2 - CT - R/2 - L/2 - TN, Cs across TP-TN, and per port
     (TP, TN) Cox to a node, then Rsi || Csi from that node to SUB.
 
-Each series R/2 is max(the value giving Q = q_cap at the design frequency,
-the sizer's R scaled with the metal's temperature coefficient from tnom),
-written as an expression of ngspice's `temper`, so it follows the simulation
-temperature (design review R12: Q never above 12 at any temperature).
+Each series R/2 must be at least max(the value giving Q = q_cap at the design
+frequency, the sizer's R scaled with the metal's temperature coefficient from
+tnom) at every temperature of the specification's range (design review R12: Q
+never above 12 at any temperature). It is written as a plain resistor with
+ngspice's tc1 and tc2, R0 (1 + tc1 (T - tnom) + tc2 (T - tnom)^2): the lowest
+such quadratic that touches the bound at tnom and at the range's hot end (a
+linear program over a 1 C grid). It is not written as an expression of
+`temper`: ngspice turns such a resistor into a behavioural source, which makes
+no thermal noise in .noise, and the coil's series R is the tank's main loss
+(docs/failures.md).
 """
 
 import os
 import tempfile
 
 import numpy as np
-from scipy.optimize import brentq
+from scipy.optimize import brentq, linprog
 
 from . import model
 
@@ -39,6 +45,51 @@ def resistance_for_q(problem, r, q_target):
     return rounded
 
 
+TEMP_RANGE_C = (-40.0, 85.0)  # the specification's temperature range
+
+
+def series_r_bound(problem, r, temps):
+    """Least total series R at each temperature: max(R giving Q = q_cap, the sizer's R with tc1)."""
+    tech = problem.tech
+    rs_t = r["rs"] * (1 + tech.tc1 * (np.asarray(temps, float) - tech.tnom_c))
+    if not problem.q_cap:
+        return rs_t
+    return np.maximum(resistance_for_q(problem, r, problem.q_cap), rs_t)
+
+
+def series_r_quadratic(problem, r):
+    """(R0, tc1, tc2) of the total series R, R(T) = R0 (1 + tc1 x + tc2 x^2), x = T - tnom.
+
+    Without a Q cap the bound is linear and is written exactly. With one, the bound is flat
+    where the cap binds and rises with the metal's tc1 where it does not: the quadratic that
+    stays on or above it over TEMP_RANGE_C and is least above it at tnom and at the hot end
+    (weighted heavily), then over the whole range.
+    """
+    tech = problem.tech
+    if not problem.q_cap:
+        return r["rs"], tech.tc1, 0.0
+    temps = np.arange(TEMP_RANGE_C[0], TEMP_RANGE_C[1] + 0.5, 1.0)
+    x = temps - tech.tnom_c
+    bound = series_r_bound(problem, r, temps)
+    basis = np.stack([np.ones_like(x), x, x * x], axis=1)  # R = a0 + a1 x + a2 x^2
+    weight = np.ones_like(x)
+    weight[np.argmin(np.abs(x))] += 1e3
+    weight[-1] += 1e3
+    res = linprog(weight @ basis, A_ub=-basis, b_ub=-bound * (1 + 1e-9), bounds=[(None, None)] * 3,
+                  method="highs")
+    if not res.success:
+        raise RuntimeError(f"no quadratic series R over {TEMP_RANGE_C} C: {res.message}")
+    a0, a1, a2 = res.x
+    return a0, a1 / a0, a2 / a0
+
+
+def series_r_at(problem, r, temp_c):
+    """Total series R of the netlist at temp_c."""
+    r0, tc1, tc2 = series_r_quadratic(problem, r)
+    x = temp_c - problem.tech.tnom_c
+    return r0 * (1 + tc1 * x + tc2 * x * x)
+
+
 def spice_number(value, unit=""):
     """Five significant digits with an SI suffix: 1.9603n, 59.227f."""
     suffixes = [(1e-15, "f"), (1e-12, "p"), (1e-9, "n"), (1e-6, "u"), (1e-3, "m"), (1.0, "")]
@@ -55,13 +106,17 @@ def coil_netlist(problem, r, command):
     half_l = r["ls"] / 2.0
     half_r = r["rs"] / 2.0
     shape = {4: "square", 8: "octagonal"}[int(r["sides"])]
+    r0, tc1, tc2 = series_r_quadratic(problem, r)
+    r_expr = f"{r0 / 2.0:.6g} tc1={tc1:.6g} tc2={tc2:.6g}"
     if problem.q_cap:
         r_cap = resistance_for_q(problem, r, problem.q_cap)
-        r_expr = (f"r={{max({r_cap / 2.0:.6g}, {half_r:.6g}*(1+{tech.tc1:g}*(temper-{tech.tnom_c:g})))}}")
-        r_note = (f"max(R/2 giving Q {problem.q_cap:g} at {f_ghz:g} GHz: {r_cap:.5g}/2 ohm; the sizer's Rs/2 "
-                  f"{half_r:.5g} ohm at {tech.tnom_c:g} C x (1 + {tech.tc1:g}/K (T - {tech.tnom_c:g} C)))")
+        q_at = ", ".join(f"{differential_q(problem, r, series_r_at(problem, r, t)):.2f} at {t:g} C"
+                         for t in (TEMP_RANGE_C[0], tech.tnom_c, TEMP_RANGE_C[1]))
+        r_note = (f"R/2 >= max(R/2 giving Q {problem.q_cap:g} at {f_ghz:g} GHz: {r_cap:.5g}/2 ohm; the sizer's "
+                  f"Rs/2 {half_r:.5g} ohm at {tech.tnom_c:g} C x (1 + {tech.tc1:g}/K (T - {tech.tnom_c:g} C))) "
+                  f"over {TEMP_RANGE_C[0]:g} to {TEMP_RANGE_C[1]:g} C, as a quadratic in T (plain resistor: "
+                  f"it makes noise); Q {q_at}")
     else:
-        r_expr = f"r={{{half_r:.6g}*(1+{tech.tc1:g}*(temper-{tech.tnom_c:g}))}}"
         r_note = f"the sizer's Rs/2 at {tech.tnom_c:g} C x (1 + {tech.tc1:g}/K (T - {tech.tnom_c:g} C))"
     q_model = r["q"]
     lines = [

@@ -1,5 +1,6 @@
 """ip/vco_coil.spice: its header and format, that it matches the design case, and an ngspice
-AC check at -40, 27 and 85 C: 4.0 nH +-2% differential and Q <= 12 at 2.4 GHz.
+AC check at -40, 27 and 85 C: 4.0 nH +-2% differential and Q <= 12 at 2.4 GHz, Q <= 12 over
+the whole temperature range, and a .noise check that the series R makes thermal noise.
 
 ngspice must be on PATH: without it the test fails (it does not skip).
 """
@@ -79,7 +80,13 @@ def test_header_and_format():
         node = elements["COX" + k][1]
         assert elements["COX" + k][0] == port
         assert elements["RSI" + k] == [node, "SUB"] and elements["CSI" + k] == [node, "SUB"]
-    assert all("temper" in l for l in body if l.split()[0] in ("R1", "R2"))
+    # the series R is a plain resistor with tc1 and tc2, not an expression (which ngspice would
+    # turn into a behavioural source that makes no noise)
+    for l in body:
+        if l.split()[0] in ("R1", "R2"):
+            value, tc1, tc2 = l.split(" $ ")[0].split()[3:6]
+            float(value)
+            assert tc1.startswith("tc1=") and tc2.startswith("tc2="), l
 
 
 def test_netlist_matches_the_design_case(tmp_path, capsys):
@@ -101,14 +108,44 @@ def test_ngspice_inductance_and_q_cap(tmp_path):
     assert results[85]["q"] < results[27]["q"]        # the copper-like TC is applied when hot
 
 
-def test_ngspice_evaluates_temper_at_every_temperature(tmp_path):
-    """Without the Q-cap term, R follows 1 + 3.8e-3 (T - 27): Q must rise cold and fall hot."""
-    text = NETLIST.read_text()
-    uncapped, count = re.subn(r"max\([0-9.e+-]+, ", "max(0, ", text)
-    assert count == 2
-    copy = tmp_path / "vco_coil_uncapped.spice"
-    copy.write_text(uncapped)
-    q = {t: simulate(copy, t, tmp_path)["q"] for t in TEMPERATURES}
-    assert q[-40] > q[27] > q[85]
-    # Q ~ 1/R here (substrate loss is small): the ratio follows the resistance ratio within 5%
-    assert q[-40] / q[27] == pytest.approx(1 / (1 + 3.8e-3 * (-40 - 27)), rel=0.05)
+def test_q_cap_holds_over_the_whole_temperature_range(tmp_path):
+    """Q <= 12 at every 15 C from -40 to 85 C and where the sizer's R crosses the cap (~63 C);
+    Q = 12 at 27 C (the cap binds there) and the sizer's R with its tc1 at 85 C (it binds there)."""
+    problem, _, _, _ = read_case(ROOT / "sizer" / "design_case.toml")
+    temps = list(range(-40, 86, 15)) + [27, 63, 85]
+    q = {t: simulate(NETLIST, t, tmp_path)["q"] for t in temps}
+    assert all(0 < v <= problem.q_cap for v in q.values()), q
+    assert q[27] == pytest.approx(problem.q_cap, rel=0.005)
+    header_q85 = re.search(r"([0-9.]+) at 85 C", NETLIST.read_text()).group(1)
+    assert q[85] == pytest.approx(float(header_q85), rel=0.01)
+
+
+NOISE_DECK = """vco_coil noise check
+.include {netlist}
+.temp 27
+XC tp tn ct 0 vco_coil
+I1 tn tp dc 0 ac 1
+Rdc ct 0 1G
+.control
+set num_threads=1
+noise v(tp,tn) I1 lin 1 2.4e9 2.4e9 1
+setplot noise1
+print all
+.endc
+.end
+"""
+
+
+def test_series_resistance_makes_thermal_noise(tmp_path):
+    """The coil's series R (the tank's main loss) appears in .noise with a non-zero share."""
+    deck = tmp_path / "coil_noise.sp"
+    deck.write_text(NOISE_DECK.format(netlist=NETLIST))
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        pytest.fail("ngspice is not on PATH: the coil's noise check cannot run")
+    proc = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    out = proc.stdout + proc.stderr
+    assert proc.returncode == 0, out
+    share = {k: float(v) for k, v in re.findall(r"^onoise_(r\.xc\.r[12]|spectrum) = ([-+0-9.eE]+)", out, re.M)}
+    assert set(share) == {"r.xc.r1", "r.xc.r2", "spectrum"}, out
+    assert share["r.xc.r1"] > 0.2 * share["spectrum"] and share["r.xc.r2"] > 0.2 * share["spectrum"], share
