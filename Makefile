@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil sizer-bench signoff pytest pending test clean startup-reltol corners-extra
+.PHONY: all setup gmid coil sizer-bench signoff pytest pending test clean startup-reltol pushing
 
 all: setup gmid coil signoff pending
 
@@ -45,3 +45,21 @@ test: setup gmid coil signoff pending pytest
 
 clean:
 	rm -rf build
+
+# Recorded runs, too long for CI; their results go into docs/review.md with the run's date.
+# Design review R4: the start-up bench at tt at reltol 1e-4 (sign-off) and 1e-6.
+startup-reltol:
+	mkdir -p build/records
+	set -o pipefail; for r in 1e-4 1e-6; do \
+	  signoff sim signoff/rufwakevco.toml startup --corner tt --samples 0 -D reltol=$$r \
+	    --out build/records/reltol-$$r > build/records/startup-reltol-$$r.log 2>&1 || exit 1; \
+	  grep -h "^t_settle_ns = " build/records/reltol-$$r/spec/startup/tt/post.log \
+	    | sed "s/^/reltol $$r: /" || { echo "reltol $$r: no t_settle_ns"; exit 1; }; \
+	done | tee build/records/startup-reltol.txt
+
+# Design review R7: frequency pushing, the tune bench at tt at 1.08, 1.2 and 1.32 V.
+pushing:
+	mkdir -p build/records
+	signoff sim signoff/rufwakevco.toml tune --corner tt --at vdd=1.08,1.2,1.32 \
+	  --out build/records/pushing > build/records/pushing.log 2>&1
+	set -o pipefail; $(PYTHON) benches/measure/pushing.py build/records/pushing/spec/tune | tee build/records/pushing.txt

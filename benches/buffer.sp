@@ -56,8 +56,16 @@ foreach c 0 7
   let l80 = vlo + 0.8 * (vhi - vlo)
   set l20 = "$&l20"
   set l80 = "$&l80"
-  meas tran trise trig v(outp) val=$l20 rise=1 td=32n targ v(outp) val=$l80 rise=1 td=32n
-  meas tran tfall trig v(outp) val=$l80 fall=1 td=32n targ v(outp) val=$l20 fall=1 td=32n
+  * each edge's 80% (or 20%) crossing is sought after its own start, so an edge already under
+  * way at 32 ns is skipped rather than timed backwards
+  meas tran tr20 when v(outp)=$l20 rise=1 td=32n
+  set tr20_s = "$&tr20"
+  meas tran tr80 when v(outp)=$l80 rise=1 td=$tr20_s
+  meas tran tf80 when v(outp)=$l80 fall=1 td=32n
+  set tf80_s = "$&tf80"
+  meas tran tf20 when v(outp)=$l20 fall=1 td=$tf80_s
+  let trise = tr80 - tr20
+  let tfall = tf20 - tf80
   let dv = deriv(v(outp))
   meas tran sup max dv from=30n to=40n
   meas tran sdn min dv from=30n to=40n

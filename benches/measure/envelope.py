@@ -18,7 +18,9 @@ is the time from the edge until the envelope enters the +-10% band around the fi
 the last time, within the edge's window (up to the next falling edge of EN, or the end of the
 run); the envelope must then stay in the band for at least HOLD_NS.
 
-Prints `name = number` lines. An edge that never starts (the envelope stays below half its
+Prints `name = number` lines: per code and edge, then t_settle_eN_ns (edge N's worse code,
+printed only when every code's edge N settled), the worst peak oxide voltages, and
+t_settle_ns, the worst of all. An edge that never starts (the envelope stays below half its
 final value) or never settles is reported on a line without a number, t_settle_ns is not
 printed and the exit status is 1, so the start-up rows fail for a missing figure; a missing or
 unreadable file fails the same way.
@@ -246,6 +248,11 @@ def main(argv=None):
     for name, value in out:
         print(f"{name} = {value:.6g}")
     worst = {}
+    # each EN edge's worse code: edge 1 from power-down, 2 after 62.5 ns low, 3 after 31 ns low
+    for n in range(1, 10):
+        vals = [v for k, v in out if k.startswith("t_settle_c") and k.endswith(f"_e{n}_ns")]
+        if len(vals) == len(CODES):
+            worst[f"t_settle_e{n}_ns"] = max(vals)
     for prefix in ("peak_vtp_vtune", "peak_vtn_vtune", "peak_pair_vgs", "peak_pair_vgd"):
         vals = [v for n, v in out if n.startswith(prefix + "_c")]
         if vals:

@@ -39,3 +39,41 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
 9. **The bad-input tests took 29 s.** Cause: 32 subprocesses, each importing scipy. Fix: call
    main() in process, and run the three inputs the issue names as processes too, for the exit
    status. Now under 5 s.
+
+## Blocks and benches (ip/, benches/)
+
+10. **The tank swung too far, and the varactor's thin oxide reached the kit's limit.** With
+    the plan's 1.5 mA tail and a 92 um pair, the tank's differential peak was 0.94 V at code 0,
+    VTUNE 1.08 V and 0.88 V at code 0, VTUNE 0, against a budget of 0.5 V: 1.64 V across the
+    varactor's oxide at tt and 1.77 V at fast, where the kit allows 1.65 V (scratch runs of the
+    macro at tt and fast, 40 ns from a charge kick). Cause: the tank's Rp is 600 to 900 ohm
+    differential (benches/loopgain.sp), not the plan's 540 ohm, since the coil's Q is held at 12
+    and the bank's switches lose little; and the worst point, code 0 at VTUNE 0, is in neither
+    the start-up nor the buffer bench. Fix: a 0.9 mA tail (18 units) and a 240 um pair at
+    gm/ID 21, so the loop gain stays at 2.7 or more at every corner; the boost leg down to one
+    unit (+5.6%); 3 fixed MIM units removed for the pair's larger gates. tune.sp now prints
+    the largest oxide voltage over its 16 settled points, held at 1.65 V by a goal. Peak at
+    fast: 1.60 V (tune), 1.56 V over the start-up run.
+11. **The phase-noise estimate counted no noise from the coil's series R, the tank's main
+    loss.** The noise factor came out at 42 and the estimate at -107 dBc/Hz. Cause: the
+    sizer wrote R/2 as an expression of `temper`, and ngspice turns such a resistor into a
+    behavioural source, which makes no thermal noise in .noise (checked on a two-resistor
+    deck: the expression resistor has no onoise entry). The start-up bench's seed current,
+    sized from the same .noise, was too small for the same reason. Fix: the sizer writes a
+    plain resistor with tc1 and tc2, the lowest quadratic on or above the Q-cap bound from -40
+    to 85 C (exact at 27 and 85 C; Q 11.2 at -40 C instead of 12, which is pessimistic);
+    tests/test_sizer_netlist.py checks its noise and its Q at every 15 C.
+12. **The power bench took 3 min 39 s at one corner.** Cause: two 300 ns transients from
+    power-down at 5 ps steps, about 1.75 ms of CPU per time point with the 46 PSP devices.
+    Fix: each code starts from the enabled operating point (BOOST low: the state after the
+    one-shot) with a 0.6 pC charge kick and runs 40 ns: 35 s.
+13. **An initial condition on the tank drove 75 mA through the coil.** A .ic of the settled
+    amplitude on TP and TN, used to start tune.sp near its final state, is held through the
+    operating point, and the coil shorts TP to TN at DC, so the tank started with ten times
+    its final energy. Fix: a 20 ps differential charge kick (IKICK) at t = 0 in tune, buffer
+    and power; start-up keeps the specification's 1 mV differential .ic, applied at the
+    instant EN rises from power-down, where no current flows.
+14. **The buffer bench printed negative rise times** (-359 ps at code 7, tt). Cause: both
+    crossings of a .meas trig/targ pair were sought from 32 ns, so when an edge was already
+    past 20% at 32 ns, the 80% crossing came before the 20% one. Fix: each edge's second
+    crossing is sought after its first.

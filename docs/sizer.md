@@ -101,11 +101,17 @@ netlist goes through a temporary file in the same folder, renamed only on succes
     Im(Z)/omega at 10 MHz, which is `Ls - C Rs^2`, 0.02% low, and the elements are rounded to 5
     digits; the guard leaves room for both. Max-Q puts the coil at the band's low edge. L_eff at
     2.4 GHz is also within +-2%.
-11. **Q cap (design review R12).** Each series R/2 in the netlist is
-    `max(R_q12/2, Rs/2 (1 + 3.8e-3 (temper - 27)))`:
+11. **Q cap (design review R12).** The total series R must be at least
+    `max(R_q12, Rs (1 + 3.8e-3 (T - 27)))` at every temperature from -40 to 85 C:
     - `R_q12` is the total R that makes the netlist's differential Q exactly 12 at 2.4 GHz,
       rounded up to 4 digits;
     - `Rs` is the sizer's R.
+    - The netlist writes each R/2 as a plain resistor `R0 tc1=.. tc2=..`: the lowest quadratic
+      in T on or above that bound over the range, touching it at 27 C and at 85 C (a linear
+      program on a 1 C grid, `netlist.series_r_quadratic`). It is not written as an
+      expression of `temper`, because ngspice turns such a resistor into a behavioural source
+      that makes no thermal noise (docs/failures.md, 11). The quadratic's price is a lower Q
+      when cold: 11.17 at -40 C where the bound allows 12.
     - Scaling Rs linearly with the DC temperature coefficient overstates its swing: at
       t/delta = 1.6 the skin effect damps it. That errs towards a lower Q when cold, which
       suits the cap, and a lower Q when hot, which suits the loop-gain budget.
@@ -174,21 +180,24 @@ The design case, `make coil`, gives this coil:
 | Csi (per port) | 18.598 fF |
 | self-resonance | about 21 GHz |
 
-The netlist's Q is 11.999 at -40 C and at 27 C, where the cap holds. At 85 C it is 11.216,
-where the scaled Rs is larger than the cap's R. Without the cap, Q would be 17.66 at -40 C.
+The netlist's Q is 12.00 at 27 C, where the cap holds, and 11.22 at 85 C, where the scaled Rs
+is larger than the cap's R; at -40 C it is 11.17, below the cap (the quadratic's price, item
+11). Without the cap, Q would be 17.66 at -40 C.
 
-The ngspice 45 AC check is `tests/test_sizer_netlist.py`. It runs `.temp -40/27/85`, drives TP
-to TN, and leaves CT open.
+The ngspice 45 AC check is `tests/test_sizer_netlist.py`. It drives TP to TN and leaves CT
+open. The table is from that deck run by hand at five temperatures on 2026-12-25 (the test
+runs -40, 27 and 85 C, and Q alone at every 15 C from -40 to 85 C and at 63 C).
 
 | T (C) | L at 10 MHz (nH) | L_eff at 2.4 GHz (nH) | Q at 2.4 GHz |
 |---|---|---|---|
-| -40 | 3.9240 | 3.9797 | 11.999 |
-| 27 | 3.9240 | 3.9797 | 11.999 |
+| -40 | 3.9239 | 3.9794 | 11.168 |
+| -10 | 3.9240 | 3.9796 | 11.756 |
+| 27 | 3.9240 | 3.9797 | 11.996 |
+| 63 | 3.9240 | 3.9796 | 11.663 |
 | 85 | 3.9239 | 3.9794 | 11.216 |
 
-A second test removes the cap term from a copy of the netlist. That copy's Q rises when cold
-and falls when hot, as 1/(1 + 3.8e-3 (T - 27)) predicts. This shows that ngspice evaluates
-`temper` at each temperature.
+A second test runs .noise on the coil alone and checks that each series R/2 carries a share
+of the output noise.
 
 ### Study cases at their Table 1 parameters, 1.5 um spacing, 0.8 GHz
 
@@ -202,7 +211,8 @@ These are from `python3 -m sizer --case tests/cases/sizer/gadisi_case_a.toml --a
 
 ### Benchmark
 
-This is from `make sizer-bench` (`python3 -m sizer.bench`).
+This is from `make sizer-bench` (`python3 -m sizer.bench`), run on 2026-12-25 at commit 0553f49
+(22 s).
 
 | case | search evaluations (MADS + SLSQP + grid) | search Q | enumeration grid coils (Q computed) | enumeration Q |
 |---|---|---|---|---|
