@@ -12,7 +12,7 @@
 * 0.9 mA (vco_tail), 0.45 mA per device, and the pair is sized for gm at that current:
 * nmos L 0.13 um table (python3 gmid/lookup.py nmos 0.13 --gm-id 21 --id 0.45e-3): VGS 0.40 V,
 * 1.89 uA/um, gm/gds 18.5, Cgg 1.37 fF/um: W = 240 um, gm = 9.5 mS per device. Loop gain
-* 2.83 at tt, 2.68 at fast, 2.84 at slow (code 7, VTUNE 0: the lowest Rp). gm/ID 21 is the
+* 2.83 at tt, 2.68 at fast, 2.65 at slow (code 7, VTUNE 0: the lowest Rp; README, run A). gm/ID 21 is the
 * trade: gm/ID 19 (192 um) gives 2.57 at fast, too near 2.5; gm/ID 22 (295 um) gains 4% of gm
 * for 75 fF more gate capacitance per side. 40 fingers of 6 um: even, so the drains are
 * shared (less junction on the tank) and the pair splits into the common-centroid halves of

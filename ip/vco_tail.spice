@@ -53,7 +53,7 @@ XTF FT EN VSS VSS sg13_lv_nmos w=90u l=0.13u ng=18 ; tail footer: 18 unit footer
 * --- boost leg: 1 unit (+5.6%) on the diode node, footer on BOOST. Small on purpose: the
 * boosted amplitude stays inside the +-10% band, so BOOST's fall does not restart the settling,
 * and the varactor's oxide at the fast corner stays under 1.62 V with the boost (vco_pair);
-* the loop gain of 2.7 or more needs no boost to start within the budget.
+* the loop gain of 2.65 or more needs no boost to start within the budget.
 XBSM TAIL IBIAS FB VSS sg13_lv_nmos w=2.5u l=0.2u ; boost mirror: 1 unit of 2.5 um on the diode node, +50 uA
 XBSF FB BOOST VSS VSS sg13_lv_nmos w=5u l=0.13u ; boost footer: the unit's footer, on BOOST; off, it stacks below the boost mirror
 .ends vco_tail

@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Datasheet plots of rufwakevco, from the run folders of a `signoff run`.
+
+    python3 docs/plots.py [RUN]      RUN defaults to build/signoff/rufwakevco
+
+Writes docs/img/tuning.png (each bank code's range over VTUNE 0 to 1.08 V at tt, slow and
+fast, from the tune bench's logs) and docs/img/startup.png (V(TP) - V(TN), its envelope, EN
+and BOOST over the first EN edge at tt, code 7, VTUNE 0, from the start-up bench's
+waveforms). The PNGs are generated: they carry this script's name in their metadata, and the
+README names the run they came from.
+"""
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
+import envelope  # noqa: E402
+
+META = {"Software": "docs/plots.py (rufwakevco)"}
+
+
+def figures(log):
+    text = open(log).read()
+    return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+
+
+def tuning(run, out):
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for corner, colour, dx in (("slow", "tab:blue", -0.2), ("tt", "k", 0.0), ("fast", "tab:red", 0.2)):
+        f = figures(os.path.join(run, "spec", "tune", corner, "run.log"))
+        for code in range(8):
+            lo, hi = f[f"lo_ghz_code{code}"], f[f"hi_ghz_code{code}"]
+            ax.plot([code + dx, code + dx], [lo, hi], color=colour, lw=3,
+                    label=corner if code == 0 else None)
+    ax.axhspan(2.35, 2.45, color="0.85", zorder=0, label="2.35 to 2.45 GHz")
+    ax.set_xlabel("bank code (B2 B1 B0)")
+    ax.set_ylabel("frequency (GHz), VTUNE 0 to 1.08 V")
+    ax.legend(loc="upper right", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, metadata=META)
+    plt.close(fig)
+
+
+def startup(run, out):
+    d = envelope.read_wrdata(os.path.join(run, "spec", "startup", "tt", "startup_code7.txt"))
+    t, vd = d["time"], d["tp"] - d["tn"]
+    keep = t <= 150e-9
+    te, env = envelope.envelope(t[keep], vd[keep])
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    ax.plot(t[keep] * 1e9, vd[keep], lw=0.3, color="0.6", label="V(TP) - V(TN)")
+    ax.plot(te * 1e9, env, color="k", lw=1.2, label="envelope")
+    ax.plot(t[keep] * 1e9, d["en"][keep] / 2, color="tab:blue", lw=1, label="EN / 2")
+    ax.plot(t[keep] * 1e9, d["boost"][keep] / 2 - 0.8, color="tab:red", lw=1, label="BOOST / 2 - 0.8 V")
+    ax.set_xlabel("time after EN rises (ns)")
+    ax.set_ylabel("V")
+    ax.legend(loc="lower right", fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, metadata=META)
+    plt.close(fig)
+
+
+def main(argv):
+    run = argv[0] if argv else os.path.join(ROOT, "build", "signoff", "rufwakevco")
+    img = os.path.join(ROOT, "docs", "img")
+    os.makedirs(img, exist_ok=True)
+    tuning(run, os.path.join(img, "tuning.png"))
+    startup(run, os.path.join(img, "startup.png"))
+    print(f"wrote {img}/tuning.png and {img}/startup.png from {run}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

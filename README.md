@@ -29,7 +29,7 @@ vco_coil + vco_oneshot + vco_buf.
 
 ## Results
 
-All rows from **run A**: `signoff run signoff/rufwakevco.toml` on commit RUN_A_COMMIT,
+All rows from **run A**: `signoff run signoff/rufwakevco.toml` on commit f1a244e,
 2026-12-25 (verdict SIGNOFF OPEN: every miss is a listed, not-yet-built item). Every block is
 a schematic of transistors and the kit's passives; the core carries an 80 fF per side
 wire-load estimate until it is drawn ("met on the schematic"). Corners: tt (1.2 V, 27 C), slow
@@ -54,12 +54,23 @@ The project's own rows (design-review findings and second-review cases, docs/rev
 
 | row | limit | tt | slow | fast | status |
 |---|---|---|---|---|---|
-| loop_gain: (gm/2) Rp of the core, lower end code (R12) | >= 2.5 | 2.83 | 2.84 | 2.68 | met on the schematic |
+| loop_gain: (gm/2) Rp of the core, lower end code (R12) | >= 2.5 | 2.83 | 2.65 | 2.68 | met on the schematic |
 | oxide_varactor_tuned: varactor oxide, 16 settled points (R5) | <= 1.65 V | 1.49 | 1.32 | 1.60 | met on the schematic |
 | oxide_varactor_startup: over the start-up run, boost included (R5) | <= 1.65 V | 1.43 | 1.26 | 1.56 | met on the schematic |
 | oxide_pair_vgs / oxide_pair_vgd: the pair over start-up (R5) | <= 1.65 V | 0.66 / 0.64 | 0.67 / 0.56 | 0.63 / 0.62 | met on the schematic |
 | startup_reenable: after 62.5 ns of EN low, IBIAS left on (second review 1, 2) | <= 300 ns | 24.5 | 39.0 | 21.2 | met on the schematic |
 | startup_short_low: after 31 ns of EN low (R11) | <= 300 ns | 24.7 | 39.0 | 21.5 | met on the schematic |
+
+![Each bank code's range over VTUNE 0 to 1.08 V at the three corners](docs/img/tuning.png)
+
+*Tuning ranges per bank code at slow, tt and fast, against the 2.35 to 2.45 GHz band: run A's
+tune bench, drawn by `python3 docs/plots.py`.*
+
+![Start-up at tt, code 7, VTUNE 0](docs/img/startup.png)
+
+*Start-up from power-down at tt, code 7, VTUNE 0 (the slower end code): the tank's differential
+voltage, its envelope, EN and BOOST. Run A's start-up bench, first EN edge, drawn by
+`python3 docs/plots.py`.*
 
 Sizer benchmark (`make sizer-bench`, 2026-12-25, commit 0553f49): the search used 362
 evaluations on the design case (enumeration: 1.44e9 grid coils), 197 on the study's case-A

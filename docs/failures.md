@@ -50,7 +50,7 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     differential (benches/loopgain.sp), not the plan's 540 ohm, since the coil's Q is held at 12
     and the bank's switches lose little; and the worst point, code 0 at VTUNE 0, is in neither
     the start-up nor the buffer bench. Fix: a 0.9 mA tail (18 units) and a 240 um pair at
-    gm/ID 21, so the loop gain stays at 2.7 or more at every corner; the boost leg down to one
+    gm/ID 21, so the loop gain stays at 2.65 or more at every corner; the boost leg down to one
     unit (+5.6%); 3 fixed MIM units removed for the pair's larger gates. tune.sp now prints
     the largest oxide voltage over its 16 settled points, held at 1.65 V by a goal. Peak at
     fast: 1.60 V (tune), 1.56 V over the start-up run.

@@ -3,7 +3,7 @@
 Each finding of the plan's design review (R1 to R12) and each case of the second review of the
 plan, with the test or run that shows it in this project, where that lives, and its result.
 Unless a row says otherwise, the figures come from **run A**: `signoff run
-signoff/rufwakevco.toml` on commit RUN_A_COMMIT (2026-12-25), all blocks as schematics, the
+signoff/rufwakevco.toml` on commit f1a244e (2026-12-25), all blocks as schematics, the
 core with its 80 fF per side wire-load estimate; tt, slow and fast as the locked corners define
 them. The second review asked for its cases in doc/design_review.rst; they are here, beside
 the first review's findings, so that the project keeps one review table (the one the design
@@ -19,12 +19,12 @@ review names).
 | R4 | the start-up bench would time the solver | startup.sp: 1 mV .ic plus a fixed-seed trrandom tank noise current sized from a .noise run of the passive tank in the same deck; the seed amplitude when loop gain passes 1 (seed_*_uv); "no start" fails the run (t_settle_ns not printed, exit 1; tests/test_envelope.py); rerun at reltol 1e-6 | benches/startup.sp; `make startup-reltol` (recorded, not in CI) | seed 16 to 96 uV at loop gain 1, 6.7 to 9.7 ns after EN (far above the solver's tolerance). reltol rerun: RELTOL_RESULT |
 | R5 | the boost overstressed thin oxide | startup.sp: peak V(TP) - V(VTUNE), V(TN) - V(VTUNE), the pair's peak VGS and VGD over the start-up run, boost included; tune.sp: the varactor's peak over the 16 settled points, whose worst (code 0, VTUNE 0) start-up does not run. Held by the project's rows oxide_* at 1.65 V | benches/startup.sp, benches/tune.sp; signoff/rufwakevco.toml | varactor 1.43 / 1.26 / 1.56 V over start-up and 1.49 / 1.32 / 1.60 V settled, at tt / slow / fast; pair VGS at most 0.67 V, VGD at most 0.64 V. Met after a redesign (docs/failures.md, 10): the first cut reached 1.64 V at tt |
 | R6 | the buffer was slew-limited | buffer.sp: 20 to 80% rise and fall times of V(OUTP) and their ratio, peak slew each way | benches/buffer.sp; 0.8 mA sinks in ip/vco_buf.spice | fall/rise 1.29 / 1.27 / 1.21 at tt / slow / fast (the larger code); swing 676 / 531 / 709 mVpp (limit 300) |
-| R7 | the varactor window moves with VDD | tune.sp prints each code's range (lo_ghz_codeK, hi_ghz_codeK, kvco_mhz_v_codeK) at every corner, fast included; `make pushing` runs tune at tt at 1.08, 1.2 and 1.32 V | benches/tune.sp; benches/measure/pushing.py (recorded, not in CI) | least overlap 71.9 / 65.5 / 44.8 MHz at tt / slow / fast, between codes 6 and 7; Kvco at fast 69 to 78 MHz/V. Pushing (`make pushing`, 2026-12-25, commit 30c0723 plus the uncommitted bench changes of that hour, circuits as in run A): at VTUNE 0 +10 to +12.5 MHz/V, at VTUNE 1.08 V -67 to -112 MHz/V (the varactor's window moves with VDD, as R7 says), over 1.08 to 1.32 V |
+| R7 | the varactor window moves with VDD | tune.sp prints each code's range (lo_ghz_codeK, hi_ghz_codeK, kvco_mhz_v_codeK) at every corner, fast included; `make pushing` runs tune at tt at 1.08, 1.2 and 1.32 V | benches/tune.sp; benches/measure/pushing.py (recorded, not in CI) | least overlap 71.9 / 65.5 / 44.8 MHz at tt / slow / fast, between codes 6 and 7; Kvco at fast 69 to 78 MHz/V. Pushing (`make pushing`, 2026-12-25, on the circuits and tune bench of commit 30c0723, which run A's are): at VTUNE 0 +10 to +12.5 MHz/V, at VTUNE 1.08 V -67 to -112 MHz/V (the varactor's window moves with VDD, as R7 says), over 1.08 to 1.32 V |
 | R8 | the model's 0.5% was spent before its systematic terms | model bench: 1/(2 pi sqrt(L C_eff)) beside the transistor frequency | not built yet (signoff/pending, rufwakevco:spec:model) | open |
 | R9 | the start-up budget did not add up | startup.sp prints t_settle beside the time BOOST falls, per code and edge | benches/startup.sp, benches/measure/envelope.py | t_settle 25.2 / 39.3 / 22.1 ns with BOOST falling at 71.8 / 92.5 / 57.5 ns, at tt / slow / fast: settled before the boost ends at every corner |
 | R10 | CI would pass 30 minutes | the Makefile's signoff target prints each configuration's wall time in the CI log | Makefile (`make signoff`, called by `make test`) | run A: 618 s for signoff/rufwakevco.toml on 8 cores |
 | R11 | a short EN-low pulse left the one-shot unarmed | startup.sp: EN low for 31 ns before the third measured edge; its settling time is the project's row startup_short_low | benches/startup.sp; reset switch XRST in ip/vco_oneshot.spice | t_settle after the 31 ns pulse 24.7 / 39.0 / 21.5 ns at tt / slow / fast (edge 3) |
-| R12 | loop gain budgeted at the wrong corner; the coil's Q cap had no temperature | loopgain.sp: Y_tot of the macro and Y_pair of a replica pair at the same bias, loop gain = -Re Y_pair / Re(Y_tot - Y_pair) at the resonance, both end codes, every corner (the project's row loop_gain, at least 2.5); the coil's R over temperature in tests/test_sizer_netlist.py | benches/loopgain.sp; ip/vco_coil.spice | loop gain 2.83 / 2.84 / 2.68 at tt / slow / fast (code 7, VTUNE 0); coil Q 12.00 at 27 C, 11.2 at -40 and 85 C, never above 12 from -40 to 85 C |
+| R12 | loop gain budgeted at the wrong corner; the coil's Q cap had no temperature | loopgain.sp: Y_tot of the macro and Y_pair of a replica pair at the same bias, loop gain = -Re Y_pair / Re(Y_tot - Y_pair) at the resonance, both end codes, every corner (the project's row loop_gain, at least 2.5); the coil's R over temperature in tests/test_sizer_netlist.py | benches/loopgain.sp; ip/vco_coil.spice | loop gain 2.83 / 2.65 / 2.68 at tt / slow / fast (code 7, VTUNE 0; Rp 620 / 542 / 614 ohm, the slow corner's lowest because the coil's quadratic R gives Q 11.2 at -40 C); coil Q 12.00 at 27 C, 11.2 at -40 and 85 C, never above 12 from -40 to 85 C |
 
 ## Second review of the plan
 
