@@ -33,34 +33,34 @@ XS2B TP TN B2 B2N VSS vco_bank_unit ; bit 2: unit 2 of 4
 XS2C TP TN B2 B2N VSS vco_bank_unit ; bit 2: unit 3 of 4
 XS2D TP TN B2 B2N VSS vco_bank_unit ; bit 2: unit 4 of 4
 * --- fixed units: unit MIM from each tank side to VSS (bottom plate on VSS)
-XF01P TP VSS cap_cmim w=7u l=7u ; fixed unit 1, TP half
-XF01N TN VSS cap_cmim w=7u l=7u ; fixed unit 1, TN half
-XF02P TP VSS cap_cmim w=7u l=7u ; fixed unit 2
-XF02N TN VSS cap_cmim w=7u l=7u
-XF03P TP VSS cap_cmim w=7u l=7u ; fixed unit 3
-XF03N TN VSS cap_cmim w=7u l=7u
-XF04P TP VSS cap_cmim w=7u l=7u ; fixed unit 4
-XF04N TN VSS cap_cmim w=7u l=7u
-XF05P TP VSS cap_cmim w=7u l=7u ; fixed unit 5
-XF05N TN VSS cap_cmim w=7u l=7u
-XF06P TP VSS cap_cmim w=7u l=7u ; fixed unit 6
-XF06N TN VSS cap_cmim w=7u l=7u
-XF07P TP VSS cap_cmim w=7u l=7u ; fixed unit 7
-XF07N TN VSS cap_cmim w=7u l=7u
-XF08P TP VSS cap_cmim w=7u l=7u ; fixed unit 8
-XF08N TN VSS cap_cmim w=7u l=7u
-XF09P TP VSS cap_cmim w=7u l=7u ; fixed unit 9
-XF09N TN VSS cap_cmim w=7u l=7u
-XF10P TP VSS cap_cmim w=7u l=7u ; fixed unit 10
-XF10N TN VSS cap_cmim w=7u l=7u
-XF11P TP VSS cap_cmim w=7u l=7u ; fixed unit 11
-XF11N TN VSS cap_cmim w=7u l=7u
-XF12P TP VSS cap_cmim w=7u l=7u ; fixed unit 12
-XF12N TN VSS cap_cmim w=7u l=7u
-XF13P TP VSS cap_cmim w=7u l=7u ; fixed unit 13
-XF13N TN VSS cap_cmim w=7u l=7u
-XF14P TP VSS cap_cmim w=7u l=7u ; fixed unit 14
-XF14N TN VSS cap_cmim w=7u l=7u
+XF01P TP VSS cap_cmim w=7u l=7u ; fixed unit 1, TP half: the unit MIM, 74.6 fF
+XF01N TN VSS cap_cmim w=7u l=7u ; fixed unit 1, TN half: the unit MIM, 74.6 fF
+XF02P TP VSS cap_cmim w=7u l=7u ; fixed unit 2, TP half: the unit MIM, 74.6 fF
+XF02N TN VSS cap_cmim w=7u l=7u ; fixed unit 2, TN half: the unit MIM, 74.6 fF
+XF03P TP VSS cap_cmim w=7u l=7u ; fixed unit 3, TP half: the unit MIM, 74.6 fF
+XF03N TN VSS cap_cmim w=7u l=7u ; fixed unit 3, TN half: the unit MIM, 74.6 fF
+XF04P TP VSS cap_cmim w=7u l=7u ; fixed unit 4, TP half: the unit MIM, 74.6 fF
+XF04N TN VSS cap_cmim w=7u l=7u ; fixed unit 4, TN half: the unit MIM, 74.6 fF
+XF05P TP VSS cap_cmim w=7u l=7u ; fixed unit 5, TP half: the unit MIM, 74.6 fF
+XF05N TN VSS cap_cmim w=7u l=7u ; fixed unit 5, TN half: the unit MIM, 74.6 fF
+XF06P TP VSS cap_cmim w=7u l=7u ; fixed unit 6, TP half: the unit MIM, 74.6 fF
+XF06N TN VSS cap_cmim w=7u l=7u ; fixed unit 6, TN half: the unit MIM, 74.6 fF
+XF07P TP VSS cap_cmim w=7u l=7u ; fixed unit 7, TP half: the unit MIM, 74.6 fF
+XF07N TN VSS cap_cmim w=7u l=7u ; fixed unit 7, TN half: the unit MIM, 74.6 fF
+XF08P TP VSS cap_cmim w=7u l=7u ; fixed unit 8, TP half: the unit MIM, 74.6 fF
+XF08N TN VSS cap_cmim w=7u l=7u ; fixed unit 8, TN half: the unit MIM, 74.6 fF
+XF09P TP VSS cap_cmim w=7u l=7u ; fixed unit 9, TP half: the unit MIM, 74.6 fF
+XF09N TN VSS cap_cmim w=7u l=7u ; fixed unit 9, TN half: the unit MIM, 74.6 fF
+XF10P TP VSS cap_cmim w=7u l=7u ; fixed unit 10, TP half: the unit MIM, 74.6 fF
+XF10N TN VSS cap_cmim w=7u l=7u ; fixed unit 10, TN half: the unit MIM, 74.6 fF
+XF11P TP VSS cap_cmim w=7u l=7u ; fixed unit 11, TP half: the unit MIM, 74.6 fF
+XF11N TN VSS cap_cmim w=7u l=7u ; fixed unit 11, TN half: the unit MIM, 74.6 fF
+XF12P TP VSS cap_cmim w=7u l=7u ; fixed unit 12, TP half: the unit MIM, 74.6 fF
+XF12N TN VSS cap_cmim w=7u l=7u ; fixed unit 12, TN half: the unit MIM, 74.6 fF
+XF13P TP VSS cap_cmim w=7u l=7u ; fixed unit 13, TP half: the unit MIM, 74.6 fF
+XF13N TN VSS cap_cmim w=7u l=7u ; fixed unit 13, TN half: the unit MIM, 74.6 fF
+XF14P TP VSS cap_cmim w=7u l=7u ; fixed unit 14, TP half: the unit MIM, 74.6 fF
+XF14N TN VSS cap_cmim w=7u l=7u ; fixed unit 14, TN half: the unit MIM, 74.6 fF
 .ends vco_bank
 
 * vco_bank_unit: one switched unit, 37.3 fF differential when on, ~5 fF when off.

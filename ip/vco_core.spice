@@ -9,6 +9,6 @@ XVAR TP TN VTUNE VSS vco_var
 XBANK TP TN B2 B1 B0 VDD VSS vco_bank
 * wire-load estimate, removed once the extracted layout is simulated: 80 fF per side to VSS
 * is 40 fF differential, the architecture's routing budget
-CWTP TP VSS 80f
-CWTN TN VSS 80f
+CWTP TP VSS 80f ; TP routing: 80 fF per side to VSS is 40 fF differential, the routing budget
+CWTN TN VSS 80f ; TN routing: as CWTP
 .ends vco_core

@@ -1,0 +1,2 @@
+* pushing test case: the two lines pushing.py reads from a tune deck
+.param vdd=1.08
