@@ -29,37 +29,37 @@ vco_coil + vco_oneshot + vco_buf.
 
 ## Results
 
-All rows from **run A**: `signoff run signoff/rufwakevco.toml` on commit f1a244e,
+The run column names the run: **run A** is `signoff run signoff/rufwakevco.toml` on commit f1a244e,
 2026-12-25 (verdict SIGNOFF OPEN: every miss is a listed, not-yet-built item). Every block is
 a schematic of transistors and the kit's passives; the core carries an 80 fF per side
 wire-load estimate until it is drawn ("met on the schematic"). Corners: tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, wcs), fast (ff, 1.32 V, 85 C, bcs).
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V | <= 2.35 GHz | 2.247 | 2.186 | 2.304 | met on the schematic |
-| coverage_high: highest frequency | >= 2.45 GHz | 2.582 | 2.546 | 2.586 | met on the schematic |
-| coverage_overlap: least overlap of adjacent codes | >= 0 MHz | 71.9 | 65.5 | 44.8 | met on the schematic |
-| startup: EN to envelope within +-10%, worse end code, worst of 3 EN edges | <= 300 ns | 25.2 | 39.3 | 22.1 | met on the schematic |
-| startup_mismatch: 8 fixed-seed samples at tt | <= 300 ns | 24.2 to 25.7 | | | met on the schematic |
-| buffer_swing: differential output into 200 fF per side | >= 300 mVpp | 676 | 531 | 709 | met on the schematic |
-| power: after the one-shot, higher end code (tt only) | <= 7.2 mW | 3.24 | | | met on the schematic |
-| powerdown: EN low, IBIAS 0 | <= 2 uA | 0.0032 | 0.00006 | 0.191 | met on the schematic |
-| model: model against transistors, mid-tune | <= 0.5 % | | | | not built yet (pending) |
-| logic_bench, logic_reset, flow_routing, flow_slack_slow, flow_slack_fast | 0, 0, 0, >= 0, >= 0 | | | | not built yet (pending) |
-| phase_noise (stretch): Leeson ESTIMATE from .noise, mid-tune | <= -110 dBc/Hz | -117.7 | -116.5 | -116.9 | met on the schematic |
-| startup_fast (stretch, tt only) | <= 150 ns | 25.2 | | | met on the schematic |
+| row | limit | tt | slow | fast | status | run |
+|---|---|---|---|---|---|---|
+| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V | <= 2.35 GHz | 2.247 | 2.186 | 2.304 | met on the schematic | A |
+| coverage_high: highest frequency | >= 2.45 GHz | 2.582 | 2.546 | 2.586 | met on the schematic | A |
+| coverage_overlap: least overlap of adjacent codes | >= 0 MHz | 71.9 | 65.5 | 44.8 | met on the schematic | A |
+| startup: EN to envelope within +-10%, worse end code, worst of 3 EN edges | <= 300 ns | 25.2 | 39.3 | 22.1 | met on the schematic | A |
+| startup_mismatch: 8 fixed-seed samples at tt | <= 300 ns | 24.2 to 25.7 | | | met on the schematic | A |
+| buffer_swing: differential output into 200 fF per side | >= 300 mVpp | 676 | 531 | 709 | met on the schematic | A |
+| power: after the one-shot, higher end code (tt only) | <= 7.2 mW | 3.24 | | | met on the schematic | A |
+| powerdown: EN low, IBIAS 0 | <= 2 uA | 0.0032 | 0.00006 | 0.191 | met on the schematic | A |
+| model: model against transistors, mid-tune | <= 0.5 % | | | | not built yet (pending) | none |
+| logic_bench, logic_reset, flow_routing, flow_slack_slow, flow_slack_fast | 0, 0, 0, >= 0, >= 0 | | | | not built yet (pending) | none |
+| phase_noise (stretch): Leeson ESTIMATE from .noise, mid-tune | <= -110 dBc/Hz | -117.7 | -116.5 | -116.9 | met on the schematic | A |
+| startup_fast (stretch, tt only) | <= 150 ns | 25.2 | | | met on the schematic | A |
 
 The project's own rows (design-review findings and second-review cases, docs/review.md):
 
-| row | limit | tt | slow | fast | status |
-|---|---|---|---|---|---|
-| loop_gain: (gm/2) Rp of the core, lower end code (R12) | >= 2.5 | 2.83 | 2.65 | 2.68 | met on the schematic |
-| oxide_varactor_tuned: varactor oxide, 16 settled points (R5) | <= 1.65 V | 1.49 | 1.32 | 1.60 | met on the schematic |
-| oxide_varactor_startup: over the start-up run, boost included (R5) | <= 1.65 V | 1.43 | 1.26 | 1.56 | met on the schematic |
-| oxide_pair_vgs / oxide_pair_vgd: the pair over start-up (R5) | <= 1.65 V | 0.66 / 0.64 | 0.67 / 0.56 | 0.63 / 0.62 | met on the schematic |
-| startup_reenable: after 62.5 ns of EN low, IBIAS left on (second review 1, 2) | <= 300 ns | 24.5 | 39.0 | 21.2 | met on the schematic |
-| startup_short_low: after 31 ns of EN low (R11) | <= 300 ns | 24.7 | 39.0 | 21.5 | met on the schematic |
+| row | limit | tt | slow | fast | status | run |
+|---|---|---|---|---|---|---|
+| loop_gain: (gm/2) Rp of the core, lower end code (R12) | >= 2.5 | 2.83 | 2.65 | 2.68 | met on the schematic | A |
+| oxide_varactor_tuned: varactor oxide, 16 settled points (R5) | <= 1.65 V | 1.49 | 1.32 | 1.60 | met on the schematic | A |
+| oxide_varactor_startup: over the start-up run, boost included (R5) | <= 1.65 V | 1.43 | 1.26 | 1.56 | met on the schematic | A |
+| oxide_pair_vgs / oxide_pair_vgd: the pair over start-up (R5) | <= 1.65 V | 0.66 / 0.64 | 0.67 / 0.56 | 0.63 / 0.62 | met on the schematic | A |
+| startup_reenable: after 62.5 ns of EN low, IBIAS left on (second review 1, 2) | <= 300 ns | 24.5 | 39.0 | 21.2 | met on the schematic | A |
+| startup_short_low: after 31 ns of EN low (R11) | <= 300 ns | 24.7 | 39.0 | 21.5 | met on the schematic | A |
 
 ![Each bank code's range over VTUNE 0 to 1.08 V at the three corners](docs/img/tuning.png)
 
@@ -88,7 +88,7 @@ Q 3.904; case C 7.170 nH, Q 9.213 (thickness 1.20 um, fitted on case A; case C i
 | VSS | ground | 0 V | also the substrate |
 | EN | input, CMOS | 0 / VDD | high: run. Low: power-down, every current path cut by stacked footers. A low of 31 ns or more re-arms the one-shot; the controller keeps EN low at least 62.5 ns |
 | B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, each step about 30 to 40 MHz lower. Change it while EN is low |
-| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE (69 to 116 MHz/V over codes and corners) |
+| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE (66 to 118 MHz/V over codes and corners) |
 | IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD. It must be settled no later than EN rises (a later arrival lets BOOST end before the bias node charges). While EN is low the macro sinks it to VSS through a 2 um switch (about 15 mV at 50 uA by its on-resistance; not simulated on its own) and holds every bias node at 0 V, with IBIAS on or off |
 | OUTP, OUTN | output | DC about 0.6 V | LO outputs into the mixer's port, 200 fF per side; at least 531 mVpp differential at any corner |
 
