@@ -156,6 +156,9 @@ other coils are infeasible whatever their Q. Its count is the number of grid coi
 
 ## Results
 
+Every figure below was printed on 2026-12-25 by the command named beside it, at commit 0553f49
+(the sizer's last change).
+
 ### Design case
 
 The design case, `make coil`, gives this coil:
