@@ -31,6 +31,17 @@ def figures(log):
     return {k: float(v) for k, v in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
 
 
+def finish(fig, ax, xlabel, ylabel, legend_at, out):
+    """Labels, legend and grid, then the PNG with this script's name in its metadata."""
+    ax.set_xlabel(xlabel)
+    ax.set_ylabel(ylabel)
+    ax.legend(loc=legend_at, fontsize=8)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(out, metadata=META)
+    plt.close(fig)
+
+
 def tuning(run, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
     for corner, colour, dx in (("slow", "tab:blue", -0.2), ("tt", "k", 0.0), ("fast", "tab:red", 0.2)):
@@ -40,13 +51,7 @@ def tuning(run, out):
             ax.plot([code + dx, code + dx], [lo, hi], color=colour, lw=3,
                     label=corner if code == 0 else None)
     ax.axhspan(2.35, 2.45, color="0.85", zorder=0, label="2.35 to 2.45 GHz")
-    ax.set_xlabel("bank code (B2 B1 B0)")
-    ax.set_ylabel("frequency (GHz), VTUNE 0 to 1.08 V")
-    ax.legend(loc="upper right", fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out, metadata=META)
-    plt.close(fig)
+    finish(fig, ax, "bank code (B2 B1 B0)", "frequency (GHz), VTUNE 0 to 1.08 V", "upper right", out)
 
 
 def startup(run, out):
@@ -59,13 +64,7 @@ def startup(run, out):
     ax.plot(te * 1e9, env, color="k", lw=1.2, label="envelope")
     ax.plot(t[keep] * 1e9, d["en"][keep] / 2, color="tab:blue", lw=1, label="EN / 2")
     ax.plot(t[keep] * 1e9, d["boost"][keep] / 2 - 0.8, color="tab:red", lw=1, label="BOOST / 2 - 0.8 V")
-    ax.set_xlabel("time after EN rises (ns)")
-    ax.set_ylabel("V")
-    ax.legend(loc="lower right", fontsize=8)
-    ax.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(out, metadata=META)
-    plt.close(fig)
+    finish(fig, ax, "time after EN rises (ns)", "V", "lower right", out)
 
 
 def main(argv):
