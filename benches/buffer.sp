@@ -1,34 +1,33 @@
 rufwakevco buffer: differential LO swing into the mixer model at both end codes
-* Row buffer_swing: vout_mvpp, the lower of bank code 0 at VTUNE 1.08 V and code 7 at VTUNE 0.
-* Design review R6: the edge asymmetry of V(OUTP) (the falling edge is the sink's 0.8 mA
-* slewing the load; the rising edge is the follower's gm).
-* Each code starts from the enabled operating point (EN high from t = 0: bias settled, BOOST
-* low) with a 20 ps differential charge kick at t = 0 (0.6 pC, ~0.55 V differential peak,
-* near the final amplitude; a .ic on TP/TN would drive ~75 mA through the coil, see
-* benches/tune.sp). After 30 ns of settling, the swing is measured over 10 ns (24 periods).
-* Prints per code K: vout_mvpp_codeK (peak-to-peak of V(OUTP)-V(OUTN)), vtank_mvpp_codeK
-* (of V(TP)-V(TN)), gain_codeK (their ratio), vout_dc_v_codeK (mean of V(OUTP)),
-* rise_ps_codeK and fall_ps_codeK (20% to 80% of V(OUTP)'s swing, first edges after 32 ns),
-* slew_up_v_ns_codeK and slew_dn_v_ns_codeK (peak dV/dt of V(OUTP) each way), edge_ratio_codeK
-* (fall over rise time); then vout_mvpp, the lower code's, and edge_ratio, the larger.
+*==============================================================================
+* buffer.sp                 LO buffer swing and edges, end codes
+*==============================================================================
 .include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
+*------------------------------------------------------------------- parameters
 .param vt=1.08 bv=0
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-VB0 b0 0 {bv*vdd}
-VB1 b1 0 {bv*vdd}
-VB2 b2 0 {bv*vdd}
-VVT vtune 0 {vt}
-* the receiver's 50 uA reference, on with EN (EN is high throughout)
-IIB vdd ibias 50u
-XDUT vdd 0 en b2 b1 b0 vtune ibias outp outn rufwakevco
-* mixer model: 200 fF per side to VSS (architecture)
-CLP outp 0 200f
-CLN outn 0 200f
-* amplitude kick: 0.6 pC from TN into TP at t = 0, then open
-IKICK xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IIB    vdd   ibias 50u                                                  ; on with EN
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     0                                                    ; enabled from t = 0
+XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standard-cell output
+VBB    bb    0     {vdd*(1-bv)}
+XDB2   b2    bb    vdd   0     sg13g2_inv_1
+XDB1   b1    bb    vdd   0     sg13g2_inv_1
+XDB0   b0    bb    vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     {vt}
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+IKICK  xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)                    ; 0.6 pC kick
 .save v(xdut.tp) v(xdut.tn) v(outp) v(outn)
 
 .control
@@ -56,8 +55,7 @@ foreach c 0 7
   let l80 = vlo + 0.8 * (vhi - vlo)
   set l20 = "$&l20"
   set l80 = "$&l80"
-  * each edge's 80% (or 20%) crossing is sought after its own start, so an edge already under
-  * way at 32 ns is skipped rather than timed backwards
+  * each edge's second crossing after its first: an edge under way at 32 ns is skipped
   meas tran tr20 when v(outp)=$l20 rise=1 td=32n
   set tr20_s = "$&tr20"
   meas tran tr80 when v(outp)=$l80 rise=1 td=$tr20_s

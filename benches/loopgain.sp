@@ -1,50 +1,60 @@
 rufwakevco loop gain: small-signal loop gain of the core at its enabled operating point
-* Design review R12: the loop gain (gm/2) Rp at every corner, at both end codes (code 0 at
-* VTUNE 1.08 V and code 7 at VTUNE 0); loop_gain is the lower. The architecture budgets >= 2.5.
-* Method: the tank's differential admittance splits into the pair's and the rest's,
-* Y_tot = Y_pair + Y_rest. An AC current across TP-TN of the macro at its operating point
-* gives Y_tot; a replica vco_pair (XREP), its drains held at the macro's TP/TN operating
-* voltage by sources that drive them differentially and its sources at the macro's TAIL
-* voltage (a virtual ground for the differential mode), gives Y_pair. At the resonance
-* f0 (Im Y_tot = 0): gm/2 = -Re Y_pair, 1/Rp = Re Y_rest = Re Y_tot - Re Y_pair, and the loop
-* gain is (gm/2) Rp. It exceeds 1 exactly when Re Y_tot < 0, i.e. when the core starts.
-* Prints per code K: f0_ghz_codeK, gm_ms_codeK (the pair's differential gm, as
-* -2 Re Y_pair), rp_ohm_codeK (differential), loop_gain_codeK; then loop_gain.
+*==============================================================================
+* loopgain.sp               Small-signal loop gain (gm/2) Rp, every code
+*==============================================================================
 .include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
-.param vt=1.08 bv=0 vtk=1.2 vtl=0.3
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-* the receiver's 50 uA reference, on with EN
-IREF vdd ibias 50u
-VTUNE vtune 0 {vt}
-VB2 b2 0 {bv*vdd}
-VB1 b1 0 {bv*vdd}
-VB0 b0 0 {bv*vdd}
-XDUT vdd 0 en b2 b1 b0 vtune ibias outp outn rufwakevco
-* mixer model: the LO port of the receiver's mixer, 200 fF per side
-CLP outp 0 200f
-CLN outn 0 200f
-* AC probe: 1 A across the tank (0 A at DC)
-IAC xdut.tn xdut.tp dc 0 ac 1
-* the replica pair, biased at the macro's operating point, driven +-0.5 V differentially
-XREP rtp rtn rtail 0 vco_pair
-VRP rtp 0 dc {vtk} ac 0.5
-VRN rtn 0 dc {vtk} ac 0.5 180
-VRT rtail 0 dc {vtl}
+*------------------------------------------------------------------- parameters
+.param vt=1.08 b0v=0 b1v=0 b2v=0 vtk=1.2 vtl=0.3
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 50u                                                  ; on with EN
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     0                                                    ; enabled
+XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standard-cell output
+VB2B   b2b   0     {vdd*(1-b2v)}
+VB1B   b1b   0     {vdd*(1-b1v)}
+VB0B   b0b   0     {vdd*(1-b0v)}
+XDB2   b2    b2b   vdd   0     sg13g2_inv_1
+XDB1   b1    b1b   vdd   0     sg13g2_inv_1
+XDB0   b0    b0b   vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     {vt}
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+IAC    xdut.tn xdut.tp dc 0 ac 1                                        ; 1 A across the tank
+
+*------------------------------------------------------------------- replica pair
+XREP   rtp   rtn   rtail 0     vco_pair
+VRP    rtp   0     dc {vtk} ac 0.5                                      ; +-0.5 V differential
+VRN    rtn   0     dc {vtk} ac 0.5 180
+VRT    rtail 0     dc {vtl}                                             ; the macro's TAIL
+
+* The tank's admittance splits into the pair's and the rest's. The macro gives the total,
+* the replica at the same operating point gives the pair's: gm/2 = -Re Y_pair and
+* 1/Rp = Re Y_tot - Re Y_pair at the resonance, where Im Y_tot = 0.
 
 .control
 set num_threads=1
 let lgmin = 1e30
-foreach c 0 7
-  if $c eq 0
-    alterparam vt = 1.08
-    alterparam bv = 0
-  else
-    alterparam vt = 0
-    alterparam bv = 1
-  end
+* every code at VTUNE 0 (its least Rp), then code 0 at 1.08 V (index 8)
+foreach c 0 1 2 3 4 5 6 7 8
+  let cc = $c % 8
+  let b0 = cc % 2
+  let b1 = floor(cc / 2) % 2
+  let b2 = floor(cc / 4) % 2
+  let vtv = 1.08 * floor($c / 8)
+  alterparam b0v = $&b0
+  alterparam b1v = $&b1
+  alterparam b2v = $&b2
+  alterparam vt = $&vtv
   reset
   op
   let vtkv = (v(xdut.tp) + v(xdut.tn)) / 2

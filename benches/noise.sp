@@ -1,34 +1,41 @@
 rufwakevco phase noise: a Leeson estimate from .noise at mid-tune (code 4, VTUNE 0.54 V)
-* Stretch row phase_noise: pn_1mhz_dbc, an ESTIMATE (Leeson's formula, not a phase-noise
-* simulation), computed by benches/measure/leeson.py from what this deck writes:
-*  1. a transient from the enabled operating point (EN high, bias settled, BOOST low) with a
-*     1 mV differential seed: the settled differential amplitude and the frequency f0;
-*  2. .noise at that operating point at the tank's resonance, output V(TP,TN): every device's
-*     contribution; the noise factor F is the total over the part from the passive losses;
-*  3. .ac of the passive tank (EN low): its parallel resistance Rp and loaded Q.
-* They run in the order 3, 2, 1 (a save list for the transient would starve .noise).
+*==============================================================================
+* noise.sp                  Phase-noise estimate inputs (Leeson)
+*==============================================================================
 .include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-IREF vdd ibias dc 50u
-VTUNE vtune 0 0.54
-VB2 b2 0 {vdd}
-VB1 b1 0 0
-VB0 b0 0 0
-XDUT vdd 0 en b2 b1 b0 vtune ibias outp outn rufwakevco
-CLP outp 0 200f
-CLN outn 0 200f
-* differential test current for .noise and .ac; in the transient, a 10 fC kick that seeds
-* the symmetric oscillator (it starts only from an asymmetry)
-IAC xdut.tp xdut.tn dc 0 ac 1 pulse(0 100u 10p 10p 10p 80p 1)
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias dc 50u
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     dc 0                                                 ; enabled
+XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standard-cell output
+VB2B   b2b   0     0                                                    ; code 4
+VB1B   b1b   0     {vdd}
+VB0B   b0b   0     {vdd}
+XDB2   b2    b2b   vdd   0     sg13g2_inv_1
+XDB1   b1    b1b   vdd   0     sg13g2_inv_1
+XDB0   b0    b0b   vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     0.54                                                 ; mid-tune
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+IAC    xdut.tp xdut.tn dc 0 ac 1 pulse(0 100u 10p 10p 10p 80p 1)        ; probe; 10 fC seed
+
+* The three analyses run passive tank, noise, transient: a transient's save list would
+* starve .noise of its contributions.
 
 .control
 set num_threads=1
 let vsup = @vdd[dc]
-* 3. the passive tank (EN low, IBIAS 0): Rp at resonance, loaded Q from the -3 dB points
-alter VEN dc=0
+*------------------------------------------------------------------- passive tank: Rp, Q
+alter VENB dc=$&vsup
 alter IREF dc=0
 ac lin 801 1.5e9 3.5e9
 let zm = mag(v(xdut.tp) - v(xdut.tn))
@@ -42,14 +49,14 @@ let qt = fres / (fhi - flo)
 set rp_s = "$&rp"
 set qt_s = "$&qt"
 set fres_s = "$&fres"
-* 2. noise at the enabled operating point, at the tank's resonance
-alter VEN dc=$&vsup
+*------------------------------------------------------------------- noise at resonance
+alter VENB dc=0
 alter IREF dc=50u
 set sqrnoise
 noise v(xdut.tp,xdut.tn) IAC lin 1 $&fres $&fres 1
 setplot noise1
 print all > noise_contrib.txt
-* 1. the settled oscillation from the enabled operating point
+*------------------------------------------------------------------- settled oscillation
 save xdut.tp xdut.tn
 tran 2p 100n 0 5p
 let vd = v(xdut.tp) - v(xdut.tn)

@@ -1,29 +1,36 @@
-rufwakevco power: steady-state supply power after the one-shot, VTUNE 0.54 V, both end codes
-* Row power (typical corner only): p_mw, the higher of bank codes 0 and 7, reference current
-* included (IBIAS is drawn from the same {vdd} supply, on with EN).
-* Each code starts from the enabled operating point (EN high from t = 0: the bias and the
-* tail's filter are at their DC values and the one-shot's delay node is high, so BOOST is low:
-* the state after the one-shot) and gets the tank's amplitude from a 20 ps differential charge
-* kick at t = 0 (IKICK, 0.6 pC, as in benches/tune.sp). The supply current is averaged over
-* 30 to 40 ns, about 24 periods, once the amplitude has settled.
+rufwakevco power: steady-state supply power after the one-shot, VTUNE 0.54 V, end codes
+*==============================================================================
+* power.sp                  Supply power after the one-shot
+*==============================================================================
 .include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
+*------------------------------------------------------------------- parameters
 .param bv=0
-VDD vdd 0 {vdd}
-VEN en 0 {vdd}
-* the receiver's bias generator: 50 uA from VDD into IBIAS, on with EN (EN is high throughout)
-IREF vdd ibias 50u
-VTUNE vtune 0 0.54
-VB2 b2 0 {bv*vdd}
-VB1 b1 0 {bv*vdd}
-VB0 b0 0 {bv*vdd}
-XDUT vdd 0 en b2 b1 b0 vtune ibias outp outn rufwakevco
-* mixer model: the LO port of the receiver's mixer, 200 fF per side
-CLP outp 0 200f
-CLN outn 0 200f
-* amplitude kick: 0.6 pC from TN into TP at t = 0, then open
-IKICK xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 50u                                                  ; counted in the power
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     0                                                    ; enabled from t = 0
+VDRV   vdrv  0     {vdd}                                                ; the receiver's logic supply
+XDEN   en    enb   vdrv  0     sg13g2_inv_1                             ; standard-cell output
+VBB    bb    0     {vdd*(1-bv)}
+XDB2   b2    bb    vdrv  0     sg13g2_inv_1
+XDB1   b1    bb    vdrv  0     sg13g2_inv_1
+XDB0   b0    bb    vdrv  0     sg13g2_inv_1
+VVT    vtsrc 0     0.54                                                 ; mid-tune
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+IKICK  xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)                    ; 0.6 pC kick
+
+* The drivers draw from their own supply, so the row counts the macro and its reference.
 
 .control
 set num_threads=1

@@ -1,26 +1,33 @@
 rufwakevco power-down: supply current with EN low, IBIAS 0, B = 111, VTUNE 1.08 V
-* Row powerdown: idd_ua, averaged over a transient (a failed operating point can hide a
-* metastable latch, so the figure never comes from .op alone). The specification sets the row
-* at 85 C on the fast corner; signoff holds it at every corner.
-* Design-review R2: the same blocks are wired a second time below, each fed through its own
-* 0 V sense source, to print each current path's share. The copy's total is printed beside
-* the macro's (pd_copy_ua): the two must agree, or the copy no longer matches the macro.
+*==============================================================================
+* powerdown.sp              Power-down current, each path apart
+*==============================================================================
 .include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
-VDD vdd 0 {vdd}
-VEN en 0 0
-VTUNE vtune 0 1.08
-VB2 b2 0 {vdd}
-VB1 b1 0 {vdd}
-VB0 b0 0 {vdd}
-* IBIAS: the receiver's bias generator sleeps with the VCO, 0 A; the pin is left to the macro
-IREF vdd ibias 0
-XDUT vdd 0 en b2 b1 b0 vtune ibias outp outn rufwakevco
-CLP outp 0 200f
-CLN outn 0 200f
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 0                                                    ; sleeps with the VCO
 
-* --- the path copy: rufwakevco's and vco_core's wiring, each block on its own sense source ---
+*------------------------------------------------------------------- drivers
+VDRV   vdrv  0     {vdd}                                                ; the receiver's logic supply
+VENB   enb   0     {vdd}                                                ; EN low
+XDEN   en    enb   vdrv  0     sg13g2_inv_1                             ; standard-cell output
+VBB    bb    0     0                                                    ; B = 111
+XDB2   b2    bb    vdrv  0     sg13g2_inv_1
+XDB1   b1    bb    vdrv  0     sg13g2_inv_1
+XDB0   b0    bb    vdrv  0     sg13g2_inv_1
+VVT    vtsrc 0     1.08
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f
+CLN    outn  0     200f
+
+*------------------------------------------------------------------- path copy
+* rufwakevco's and vco_core's wiring again, each block on its own 0 V sense source (R2)
 VDDC vddc 0 {vdd}
 IREFC vddc ibiasc 0
 VS_COIL vddc ct 0
@@ -29,10 +36,12 @@ VS_PAIRP tp tp_pair 0
 VS_PAIRN tn tn_pair 0
 XC_PAIR tp_pair tn_pair tailc 0 vco_pair
 VS_TAIL vddc vdd_tail 0
-XC_TAIL ibiasc en boostc tailc nbiasc vdd_tail 0 vco_tail
+XC_TAIL ibiasc en boostc b2 b1 b0 tailc nbiasc vdd_tail 0 vco_tail
 VS_VARP tp tp_var 0
 VS_VARN tn tn_var 0
-XC_VAR tp_var tn_var vtune 0 vco_var
+XC_VAR tp_var tn_var vtune vco_var
+XC_WP tp_var 0 ddnwpsub w=13.5u l=7.5u
+XC_WN tn_var 0 ddnwpsub w=13.5u l=7.5u
 VS_BANKP tp tp_bank 0
 VS_BANKN tn tn_bank 0
 VS_BANK vddc vdd_bank 0
@@ -66,8 +75,7 @@ meas tran ibuf avg vs_buf#branch from=10u to=20u
 meas tran icoil avg vs_coil#branch from=10u to=20u
 let idd_ua = -idd * 1e6
 let pd_copy_ua = -icopy * 1e6
-* each path: the current that the block draws from VDD and from the tank nodes (on VDD
-* through the coil in power-down)
+* each path: from VDD and from the tank nodes (on VDD through the coil)
 let pd_pair_na = (ipairp + ipairn) * 1e9
 let pd_tail_na = itail * 1e9
 let pd_var_na = (ivarp + ivarn) * 1e9

@@ -85,7 +85,7 @@ def conductor_length(n, d_in, d_out, sides):
     The mean turn is a regular polygon of `sides` sides whose inscribed
     diameter is d_avg, perimeter sides * d_avg * tan(pi / sides) (4 d_avg for a
     square). GADISI's excerpt gives no length formula; this one is the sizer's
-    assumption (docs/sizer.md), consistent with Mohan's mean-diameter view.
+    assumption (doc/sizer.md), consistent with Mohan's mean-diameter view.
     """
     return n * sides * average_diameter(d_in, d_out) * np.tan(np.pi / sides)
 
@@ -127,7 +127,7 @@ def substrate_per_area(resistivity, eps_r_si, depth):
     Gsub = sigma_si / depth and Csub = eps0 eps_si / depth: Yue and Wong's
     per-area substrate terms taken as a parallel-plate slab, so Rsi Csi =
     rho eps0 eps_si (the substrate's dielectric relaxation time) whatever the
-    depth. The depth is an assumption, stated in docs/sizer.md.
+    depth. The depth is an assumption, stated in doc/sizer.md.
     """
     return EPS0 * eps_r_si / depth, 1.0 / (resistivity * depth)
 

@@ -116,7 +116,8 @@ def test_q_cap_holds_over_the_whole_temperature_range(tmp_path):
     q = {t: simulate(NETLIST, t, tmp_path)["q"] for t in temps}
     assert all(0 < v <= problem.q_cap for v in q.values()), q
     assert q[27] == pytest.approx(problem.q_cap, rel=0.005)
-    header_q85 = re.search(r"([0-9.]+) at 85 C", NETLIST.read_text()).group(1)
+    header_q85 = re.search(r"Q [0-9.]+ / [0-9.]+ / ([0-9.]+) at -40 / 27 / 85 C",
+                           NETLIST.read_text()).group(1)
     assert q[85] == pytest.approx(float(header_q85), rel=0.01)
 
 

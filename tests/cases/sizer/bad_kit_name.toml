@@ -13,7 +13,7 @@ eps_r_oxide = 4.1                   # inter-metal oxide, process specification F
 underpass_oxide_um = 2.8            # TILTM2: TopMetal2 over its TopMetal1 underpass (Cs), process specification 2.16
 substrate_resistivity_ohm_cm = 50.0 # RSBLK target, process specification 2.13
 eps_r_silicon = 11.9                # process specification Fig. 1.1.2
-substrate_depth_um = 100.0          # effective substrate depth: an assumption, docs/sizer.md
+substrate_depth_um = 100.0          # effective substrate depth: an assumption, doc/sizer.md
 
 # Activ (silicon surface) up to the bottom of TopMetal2, process specification 2.16: the
 # isolators TILD0..TILD4, TILDTM1, TILTM2 and the metals between them (Metal1..Metal5, TopMetal1).

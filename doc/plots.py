@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Datasheet plots of rufwakevco, from the run folders of a `signoff run`.
 
-    python3 docs/plots.py [RUN]      RUN defaults to build/signoff/rufwakevco
+    python3 doc/plots.py [RUN]      RUN defaults to build/signoff/rufwakevco
 
-Writes docs/img/tuning.png (each bank code's range over VTUNE 0 to 1.08 V at tt, slow and
-fast, from the tune bench's logs) and docs/img/startup.png (V(TP) - V(TN), its envelope, EN
+Writes doc/img/tuning.png (each bank code's range over VTUNE 0 to 1.08 V at tt, slow and
+fast, from the tune bench's logs) and doc/img/startup.png (V(TP) - V(TN), its envelope, EN
 and BOOST over the first EN edge at tt, code 7, VTUNE 0, from the start-up bench's
 waveforms). The PNGs are generated: they carry this script's name in their metadata, and the
 README names the run they came from.
@@ -23,7 +23,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches", "measure"))
 import envelope  # noqa: E402
 
-META = {"Software": "docs/plots.py (rufwakevco)"}
+META = {"Software": "doc/plots.py (rufwakevco)"}
 
 
 def figures(log):

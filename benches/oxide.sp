@@ -1,0 +1,124 @@
+rufwakevco oxide: peak thin-oxide voltages with the core at the deck's top level
+*==============================================================================
+* oxide.sp                  Thin-oxide stress, bank switches and varactor
+*==============================================================================
+.include $ROOT/ip/vco_core.spice
+
+*------------------------------------------------------------------- parameters
+.param b0v=0 b1v=0 b2v=0
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 50u
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     0                                                    ; enabled from t = 0
+XDEN   en    enb   vdd   0     sg13g2_inv_1
+VB2B   b2b   0     {vdd*(1-b2v)}
+VB1B   b1b   0     {vdd*(1-b1v)}
+VB0B   b0b   0     {vdd*(1-b0v)}
+XDB2   b2    b2b   vdd   0     sg13g2_inv_1
+XDB1   b1    b1b   vdd   0     sg13g2_inv_1
+XDB0   b0    b0b   vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     0                                                    ; VTUNE 0: most oxide
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- the macro, flat
+XCORE  tp    tn    vtune b2    b1    b0    ibias en    boost nbias vdd   0     vco_core
+XCOIL  tp    tn    vdd   0     vco_coil
+XOS    en    boost vdd   0     vco_oneshot
+XBUF   tp    tn    outp  outn  nbias en    vdd   0     vco_buf
+XWP    tp    0     ddnwpsub  w=13.5u  l=7.5u
+XWN    tn    0     ddnwpsub  w=13.5u  l=7.5u
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+IKICK  tn    tp    pwl(0 0 5p 30m 20p 30m 25p 0)                        ; 0.6 pC, near the final swing
+
+* vco_core sits at this deck's top level, so that the switch nodes inside it keep a name
+* that the extracted, flat core also has (design review D5).
+
+.control
+set num_threads=1
+let sw_vgd = 0
+let sw_vgs = 0
+let var_ox = 0
+let pair_vgs = 0
+foreach c 0 5
+  let b0 = $c % 2
+  let b1 = floor($c / 2) % 2
+  let b2 = floor($c / 4) % 2
+  alterparam b0v = $&b0
+  alterparam b1v = $&b1
+  alterparam b2v = $&b2
+  reset
+  save tp tn vtune b0 b1 b2 xcore.tail
++      xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn xcore.xbank.xs1a.mp xcore.xbank.xs1a.mn
++      xcore.xbank.xs1b.mp xcore.xbank.xs1b.mn xcore.xbank.xs2a.mp xcore.xbank.xs2a.mn
++      xcore.xbank.xs2b.mp xcore.xbank.xs2b.mn xcore.xbank.xs2c.mp xcore.xbank.xs2c.mn
++      xcore.xbank.xs2d.mp xcore.xbank.xs2d.mn
+  tran 4p 40n 0 4p
+  *------------------------------------------------------------------- off switches
+  let gd = 0
+  let gs = 0
+  foreach k 0 1 2
+    if $k eq 0
+      set ul = ( xs0a )
+    end
+    if $k eq 1
+      set ul = ( xs1a xs1b )
+    end
+    if $k eq 2
+      set ul = ( xs2a xs2b xs2c xs2d )
+    end
+    let vg = v(b$k)
+    meas tran gmax max vg from=30n to=40n
+    if gmax < 0.5 * @vdd[dc]
+      foreach u $ul
+        let x = v(xcore.xbank.{$u}.mp) - v(b$k)
+        meas tran pk max x from=30n to=40n
+        if pk > gd
+          let gd = pk
+        end
+        let x = v(xcore.xbank.{$u}.mn) - v(b$k)
+        meas tran pk max x from=30n to=40n
+        if pk > gs
+          let gs = pk
+        end
+      end
+    end
+  end
+  *------------------------------------------------------------------- varactor, pair
+  let x = v(tp) - v(vtune)
+  meas tran oxp max x from=30n to=40n
+  let x = v(tn) - v(vtune)
+  meas tran oxn max x from=30n to=40n
+  let x = v(tn) - v(xcore.tail)
+  meas tran pgs max x from=30n to=40n
+  let ox = oxp
+  if oxn > ox
+    let ox = oxn
+  end
+  echo "sw_vgd_v_code$c = $&gd"
+  echo "sw_vgs_v_code$c = $&gs"
+  echo "var_oxide_v_code$c = $&ox"
+  echo "pair_vgs_v_code$c = $&pgs"
+  if gd > sw_vgd
+    let sw_vgd = gd
+  end
+  if gs > sw_vgs
+    let sw_vgs = gs
+  end
+  if ox > var_ox
+    let var_ox = ox
+  end
+  if pgs > pair_vgs
+    let pair_vgs = pgs
+  end
+end
+echo "peak_sw_vgd_v = $&sw_vgd"
+echo "peak_sw_vgs_v = $&sw_vgs"
+echo "peak_var_oxide_v = $&var_ox"
+echo "peak_pair_vgs_v = $&pair_vgs"
+.endc
+.end

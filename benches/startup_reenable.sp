@@ -1,0 +1,101 @@
+rufwakevco re-enable: start-up after EN low for 62.5 ns and for 31 ns
+*==============================================================================
+* startup_reenable.sp       Start-up after short EN-low pulses
+*==============================================================================
+.include $ROOT/ip/vco_core.spice
+.include $ROOT/ip/rufwakevco.spice
+
+*------------------------------------------------------------------- parameters
+.param code=0 enfin=0 pd=0 gn=0 f0=2.4e9 tsn=1n
+.param tf1=120n te2={tf1+62.5n} tf2={te2+200n} te3={tf2+31n} tend={te3+200n}
+.param vtdc={1.08*(1-code/7)} bdc={code/7}
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 50u                                                  ; settled before EN rises
+
+*------------------------------------------------------------------- drivers
+VENB   enb   0     pwl(0 {vdd*pd} {tf1} {vdd*pd} {tf1+100p} {vdd*(1-enfin)} {te2} {vdd*(1-enfin)}
++                        {te2+100p} 0 {tf2} 0 {tf2+100p} {vdd*(1-enfin)} {te3} {vdd*(1-enfin)}
++                        {te3+100p} 0)                                 ; EN-bar
+XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standard-cell edge
+VBB    bb    0     {vdd*(1-bdc)}
+XDB2   b2    bb    vdd   0     sg13g2_inv_1
+XDB1   b1    bb    vdd   0     sg13g2_inv_1
+XDB0   b0    bb    vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     {vtdc}
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+
+*------------------------------------------------------------------- tank seed
+VRI    ri    0     dc 0 trrandom(2 {tsn} 0 1 0)
+VRQ    rq    0     dc 0 trrandom(2 {tsn} 0 1 0)
+BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.283185307*{f0}*time))
+INZ    xdut.tp xdut.tn dc 0 ac 1                                        ; .noise probe
+.ic v(xdut.tp)={vdd+0.5m} v(xdut.tn)={vdd-0.5m}                         ; 1 mV seed
+
+* The run starts at the enabled operating point, seeded; EN then falls for 62.5 ns
+* (measured edge 1) and for 31 ns (edge 2), with IBIAS left on.
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+foreach c 0 7
+  alterparam code=$c
+  alterparam enfin=0
+  alterparam pd=1
+  alterparam gn=0
+  reset
+  *------------------------------------------------------------------- seed size
+  noise v(xdut.tp,xdut.tn) inz lin 141 1.8g 3.2g
+  setplot noise1
+  let k = 0
+  let kmax = 0
+  while k < length(frequency)
+    if onoise_spectrum[k] > onoise_spectrum[kmax]
+      let kmax = k
+    end
+    let k = k + 1
+  end
+  let fpk = frequency[kmax]
+  let inpk = inoise_spectrum[kmax]
+  let gnv = inpk / sqrt(1n)
+  let fpk_ghz = fpk / 1e9
+  let in_pa = inpk * 1e12
+  echo "noise_f_c{$c}_ghz = $&fpk_ghz"
+  echo "noise_in_c{$c}_pa_rthz = $&in_pa"
+  alterparam gn=$&gnv
+  alterparam f0=$&fpk
+  alterparam pd=0
+  reset
+  *------------------------------------------------------------------- EN pulses
+  save xdut.tp xdut.tn en xdut.boost xdut.nbias vtune xdut.xcore.tail
+  tran 10p 613.5n 0 10p
+  let tp = v(xdut.tp)
+  let tn = v(xdut.tn)
+  let en = v(en)
+  let boost = v(xdut.boost)
+  let nbias = v(xdut.nbias)
+  let vtune = v(vtune)
+  let tail = v(xdut.xcore.tail)
+  wrdata startup_code{$c}.txt tp tn en boost nbias vtune tail
+  destroy all
+  *------------------------------------------------------------------- final value
+  alterparam enfin=1
+  reset
+  save xdut.tp xdut.tn xdut.nbias
+  tran 10p 100n 0 10p
+  let tp = v(xdut.tp)
+  let tn = v(xdut.tn)
+  let nbias = v(xdut.nbias)
+  wrdata final_code{$c}.txt tp tn nbias
+  destroy all
+end
+.endc
+.end

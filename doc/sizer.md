@@ -110,7 +110,7 @@ netlist goes through a temporary file in the same folder, renamed only on succes
       in T on or above that bound over the range, touching it at 27 C and at 85 C (a linear
       program on a 1 C grid, `netlist.series_r_quadratic`). It is not written as an
       expression of `temper`, because ngspice turns such a resistor into a behavioural source
-      that makes no thermal noise (docs/failures.md, 11). The quadratic's price is a lower Q
+      that makes no thermal noise (doc/failures.md, 11). The quadratic's price is a lower Q
       when cold: 11.17 at -40 C where the bound allows 12.
     - Scaling Rs linearly with the DC temperature coefficient overstates its swing: at
       t/delta = 1.6 the skin effect damps it. That errs towards a lower Q when cold, which

@@ -25,7 +25,7 @@ values.csv as run A, line for line.
 | R2 | power-down counted the reference and untamed leakage | powerdown.sp: IBIAS 0 A, EN low, B = 111; a second copy of the blocks, each on its own 0 V sense source, prints each path's share (pd_*_na) beside the total (pd_copy_ua equals idd_ua) | benches/powerdown.sp; stacked EN footers in ip/vco_tail.spice, ip/vco_buf.spice | idd 0.0032 / 0.00006 / 0.19 uA at tt / slow / fast (limit 2 uA). At fast: buffer 90.7, pair 54.6, one-shot 23.7, bank 12.8, tail 8.7, varactor 0.14 nA |
 | R3 | the one-shot ended before the filtered tail gate had charged | startup.sp: the filtered gate's error against its settled value when BOOST falls (nbias_err_boost_*), and the envelope's drift at the end of each EN window against the final value and over its last 100 ns | benches/startup.sp, benches/measure/envelope.py; bias node 1.3 pF and bypass in ip/vco_tail.spice | gate error at BOOST fall within -2.8 to +0.3 mV at every corner and edge; envelope at the window's end 2.3 to 3.4% under the final value (the 1 us filter's residue, inside the +-10% band), moving at most 0.35% over the last 100 ns |
 | R4 | the start-up bench would time the solver | startup.sp: 1 mV .ic plus a fixed-seed trrandom tank noise current sized from a .noise run of the passive tank in the same deck; the seed amplitude when loop gain passes 1 (seed_*_uv); "no start" fails the run (t_settle_ns not printed, exit 1; tests/test_envelope.py); rerun at reltol 1e-6 | benches/startup.sp; `make startup-reltol` (recorded, not in CI) | seed 16 to 96 uV at loop gain 1, 6.7 to 9.7 ns after EN (far above the solver's tolerance). reltol rerun (`make startup-reltol`, 2026-12-25, circuits and bench as in run A): t_settle 25.170 ns at 1e-4 and 25.171 ns at 1e-6 (+0.005%); edges 2 and 3 move by -0.5%; 6 min of run time at 1e-4 against 18 min at 1e-6 |
-| R5 | the boost overstressed thin oxide | startup.sp: peak V(TP) - V(VTUNE), V(TN) - V(VTUNE), the pair's peak VGS and VGD over the start-up run, boost included; tune.sp: the varactor's peak over the 16 settled points, whose worst (code 0, VTUNE 0) start-up does not run. Held by the project's rows oxide_* at 1.65 V | benches/startup.sp, benches/tune.sp; signoff/rufwakevco.toml | varactor 1.43 / 1.26 / 1.56 V over start-up and 1.49 / 1.32 / 1.60 V settled, at tt / slow / fast; pair VGS at most 0.67 V, VGD at most 0.64 V. Met after a redesign (docs/failures.md, 10): the first cut reached 1.64 V at tt |
+| R5 | the boost overstressed thin oxide | startup.sp: peak V(TP) - V(VTUNE), V(TN) - V(VTUNE), the pair's peak VGS and VGD over the start-up run, boost included; tune.sp: the varactor's peak over the 16 settled points, whose worst (code 0, VTUNE 0) start-up does not run. Held by the project's rows oxide_* at 1.65 V | benches/startup.sp, benches/tune.sp; signoff/rufwakevco.toml | varactor 1.43 / 1.26 / 1.56 V over start-up and 1.49 / 1.32 / 1.60 V settled, at tt / slow / fast; pair VGS at most 0.67 V, VGD at most 0.64 V. Met after a redesign (doc/failures.md, 10): the first cut reached 1.64 V at tt |
 | R6 | the buffer was slew-limited | buffer.sp: 20 to 80% rise and fall times of V(OUTP) and their ratio, peak slew each way | benches/buffer.sp; 0.8 mA sinks in ip/vco_buf.spice | fall/rise 1.29 / 1.27 / 1.21 at tt / slow / fast (the larger code); swing 676 / 531 / 709 mVpp (limit 300) |
 | R7 | the varactor window moves with VDD | tune.sp prints each code's range (lo_ghz_codeK, hi_ghz_codeK, kvco_mhz_v_codeK) at every corner, fast included; `make pushing` runs tune at tt at 1.08, 1.2 and 1.32 V | benches/tune.sp; benches/measure/pushing.py (recorded, not in CI) | least overlap 71.9 / 65.5 / 44.8 MHz at tt / slow / fast, between codes 6 and 7; Kvco at fast 66 to 78 MHz/V. Pushing (`make pushing`, 2026-12-25, on the circuits and tune bench of commit 30c0723, which run A's are): at VTUNE 0 +10 to +12.5 MHz/V, at VTUNE 1.08 V -67 to -112 MHz/V (the varactor's window moves with VDD, as R7 says), over 1.08 to 1.32 V |
 | R8 | the model's 0.5% was spent before its systematic terms | model bench: 1/(2 pi sqrt(L C_eff)) beside the transistor frequency | not built yet (signoff/pending, rufwakevco:spec:model) | open |

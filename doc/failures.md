@@ -77,3 +77,24 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     crossings of a .meas trig/targ pair were sought from 32 ns, so when an edge was already
     past 20% at 32 ns, the 80% crossing came before the 20% one. Fix: each edge's second
     crossing is sought after its first.
+
+## Corners and the drawn core (issue 6)
+
+15. **The tuning range had too little room at the corners with the passives against the
+    devices.** Run A's circuits were rerun on the schematic at the new corners. At fast_cmax
+    the highest frequency was 2.466 GHz, 17 MHz above 2.45. At slow_cmin the lowest was
+    2.326 GHz, 24 MHz under 2.35. Cause: the MIM's +-10% moves both ends of the range
+    together, and the range had been centred at tt, slow and fast only. Fix: a larger bank
+    unit (7.6 um, 43.9 fF differential), a 60 um varactor, and 10 fixed units plus 4 fine
+    units of 10 fF in place of 14 fixed units. The schematic then printed 2.497 GHz at
+    fast_cmax and 2.295 GHz at slow_cmin, 102 MHz of slack in all (doc/design.md, 1.2).
+16. **Loop gain fell under 2.5 at the hot corners.** Run A's circuits gave 2.25 at slow and
+    85 C, code 7. Cause: Rp = L / (C Rs) falls by 28% from code 0 to code 7, and gm/ID falls
+    when hot. A larger tail everywhere would raise fast and cold's swing, and so the
+    varactor's oxide, past 1.65 V. Fix: tail units that follow the bank code: 4 on B2, 1 on
+    B1, 1 on B0 (attempts in doc/design.md, section 3). Slow and 85 C now gives 2.66.
+17. **The oxide deck's switch probes printed nothing.** ngspice read `$u.mp` as the variable
+    `u.mp`. Fix: `{$u}.mp`.
+18. **The re-enable bench's rows found no edge 3.** The bench starts at the enabled operating
+    point, so envelope.py counts the first rising edge of EN, after the 62.5 ns pulse, as
+    edge 1. Fix: the rows startup_reenable and startup_short_low read edges 1 and 2.

@@ -1,0 +1,150 @@
+# rufwakevco design notes
+
+This page gives the reasoning behind the sizes in ip/. Each device line carries only a short
+reason. Figures name the run that made them. "Scratch" means a deck run while designing that
+was not kept.
+
+## 1. Tank
+
+### 1.1 Coil
+
+The coil is the sizer's octagon: 3 turns, w 13.99 um, d_in 207.66 um, TopMetal2, 3.92 nH
+differential. Its series R is held at or above the value that gives Q 12 at 2.4 GHz over -40
+to 85 C, so the coil's Q is 11.2 to 12.0 (doc/sizer.md). With a fixed series R, the tank's
+parallel resistance is Rp = L / (C Rs). Rp therefore falls as the capacitance grows:
+loopgain.sp at slow and 85 C printed 700 ohm at code 0 and 541 ohm at code 7, both at
+VTUNE 0 (commit of this page).
+
+### 1.2 Capacitance and the tuning range
+
+The tank's frequency follows its capacitance, which is set mostly by MIM. MIM capacitance
+moves by about +-10% over the cap corners. Coverage is therefore hardest with the passives
+against the devices:
+- fast_cmax (ff, 1.32 V, 85 C, MIM wcs) is the highest top corner;
+- slow_cmin (ss, 1.08 V, -40 C, MIM bcs) is the lowest bottom corner.
+
+The range was widened (design review F1, D4). The targets were at least 90 MHz of total
+slack on the schematic, with the 80 fF per side wire-load estimate in place. Three changes
+made the room:
+- **Bank unit.** The MIM grew from 7 um to 7.6 um square: 87.9 fF per side, 43.9 fF
+  differential. This is the kit's 1.5 fF/um^2 plus 40 aF/um (process specification, section
+  2.12).
+- **Varactor.** It grew from 50 um to 60 um per side.
+- **Fixed units.** They went from 14 units of 7 um to 10 units of 7.6 um, plus 4 fine units.
+  A fine unit is 3.6 um square: 20 fF per side, 10 fF differential.
+
+The fine units set the trim step after extraction. One whole unit moves f_high at fast_cmax
+by about 55 MHz, which is too coarse. The trim changes the count of fixed and fine units in
+vco_bank.spice and in layout/bank.py; it does not change the drawing.
+
+### 1.3 Varactor
+
+The varactor is an inversion-mode PMOS pair: the gate on VTUNE, and the source, drain and
+n-well on the tank node. An AC run of one sg13_lv_pmos at 2.4 GHz, S = D = B at 1.2 V, tt
+(scratch) gave these figures for W 20 um, L 0.5 um:
+- 123 fF inverted;
+- 36 fF depleted;
+- a step of 4.4 fF per um of width.
+
+The choice of L:
+- L = 0.5 um, because the step per um rises with L: the overlap and fringe are fixed per
+  um, and the step grows 2.6x from L 0.2 to 0.5 um.
+- The channel's resistance keeps Q = 12 / (w Rsq L^2 Cox) at about 25 at VTUNE 0.
+
+The fingers are 2.5 um wide, which keeps the gate poly's Q above 100.
+
+Each side's n-well sits on its tank node, so its junction to the substrate loads the tank.
+That junction is the kit's ddnwpsub diode (the SG13G2 ngspice diode library), placed in
+rufwakevco.spice beside the core. Magic extracts no well junction, so a diode inside vco_var
+would be a device that LVS cannot find in the layout (design review F5). Its w and l are the
+drawn well's outline.
+
+### 1.4 Bank
+
+Each switched unit is built as follows:
+- a MIM from TP to a middle node, and a MIM from TN to a middle node;
+- an NMOS switch (20 um, 4 fingers) joining the two middle nodes;
+- 200 kOhm rhigh resistors biasing both middle nodes to B-bar.
+
+In the two states:
+- **On:** VGS = VDD and Ron = 31.3 ohm at tt. That ohm figure is from a DC run at VDS 10 mV;
+  the deck was not kept. It gives a unit Q of 1/(w Ron C) = 52.
+- **Off:** the junctions are reverse biased by VDD, which gives the least off capacitance.
+
+The resistors carry only junction leakage, and 7 per side load the tank's Rp by under 1%.
+
+The off switch's gate sits at 0 V while its terminals ride at VDD plus the coupled tank
+swing. oxide.sp measures that stress (design review F3): 1.58 V at fast and -40 C.
+
+## 2. Active devices
+
+### 2.1 Pair
+
+The pair is sized for gm at 0.45 mA per device. The nmos L 0.13 um table, from `python3
+gmid/lookup.py nmos 0.13 --gm-id 21 --id 0.45e-3`, gives:
+- VGS 0.40 V;
+- 1.89 uA/um;
+- gm/gds 18.5;
+- Cgg 1.37 fF/um.
+
+That makes W = 240 um and gm = 9.5 mS per device.
+
+gm/ID 21 is a trade:
+- gm/ID 19 (192 um) leaves too little loop gain at fast.
+- gm/ID 22 (295 um) gains 4% of gm for 75 fF more gate capacitance per side.
+
+The pair has 40 fingers of 6 um. An even count lets the fingers share drains, and the layout
+splits each device into common-centroid halves.
+
+### 2.2 Tail
+
+The tail uses one mirror unit everywhere: nmos W 2.5 um, L 0.2 um at gm/ID 10, which is 50 uA
+at 0.50 V. Every unit has its own EN footer (5 um, 0.13 um, 6 mV), so the diode, tail and
+buffer units see the same source drop.
+
+The tail's parts:
+- **Base tail:** 18 units, 0.9 mA.
+- **Code units:** 4 on B2, 1 on B1 and 1 on B0, each unit over a footer driven by EN AND Bx
+  (design review F2).
+- **Boost leg:** one unit while BOOST is high, +5.6%.
+- **Filter:** rhigh 1.0 MOhm with a 1.0 pF MIM, a 1 us corner. The bias node, with the 56
+  gates on it, is about 1.3 pF, so 50 uA brings it up in under 40 ns.
+- **Bypass:** a transmission gate across the filter R while BOOST is high. Its NMOS alone is
+  off at slow (a 0.62 V node at VDD 1.08 V), so the PMOS carries it there.
+
+Why the tail follows the code: Rp falls about as 1/C (section 1.1), so a fixed tail leaves
+code 7 with the least loop gain and code 0 with the largest swing. A tail that grows with the
+bank's capacitance holds the loop gain at code 7 without raising code 0's swing. Section 3
+gives the attempts.
+
+### 2.3 Buffer
+
+The buffer is a pair of NMOS source followers of 32 um at gm/ID 10, 0.8 mA each. Each sink is
+16 mirror units on NBIAS. The falling edge is driven by the sink alone, so I >= w C V =
+2 pi 2.4 GHz x 240 fF x 0.19 V = 0.69 mA. The 240 fF is the 200 fF load plus about 40 fF of
+the follower's source and the sink's drains. gm = 8 mS against w C = 3.6 mS gives a gain of
+0.78 with the body effect.
+
+### 2.4 One-shot
+
+BOOST = EN AND NOT(delayed EN). The delay is an RC node: rppd 116 kOhm and a 1.0 pF MIM, 72
+ns to the threshold inverter's VM at tt. The node is discharged within about 1 ns when EN
+falls, which re-arms the one-shot (design review R11). The resistor is rppd rather than rhigh.
+rhigh's +-25% and -2300 ppm/K would spread 70 ns to 41 to 111 ns with the MIM's +-10%.
+
+## 3. Loop gain against oxide (design review F2, F3)
+
+The loop gain must be at least 2.5 at every corner and at slow and hot. The oxide limit (the
+kit's |VGS| <= 1.65 V, process specification 2.1 and 2.2) binds at fast and cold, where the
+swing is largest. The attempts, each a loopgain.sp run at slow and 85 C and a tune.sp run at
+fast and -40 C on the schematic:
+
+| attempt | tail units by code | least loop gain, slow 85 C | varactor oxide, fast -40 C |
+|---|---|---|---|
+| run A design | 18 at every code | 2.25 (code 7) | 1.612 V (code 0) |
+| 1 | 18, +3 on B2, +1 on B1 | 2.50 (code 7) | not run |
+| 2 | 18, +4 on B2, +1 on B1, +1 on B0 | 2.66 (code 7) | 1.623 V (code 5) |
+
+Attempt 2 is the design. The oxide's least margin is now 27 mV at code 5, and the tail
+mirror's mismatch moves it. The project row oxide_varactor_mismatch holds it over fixed-seed
+samples at fast and cold.
