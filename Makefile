@@ -1,13 +1,14 @@
 SHELL := /bin/bash
-# rufwakevco: `make` builds the gm/ID tables and the coil and runs signoff on every
-# configuration; `make test` does the same and runs the project's own tests (CI's command).
+# ==============================================================================
+# Makefile                   rufwakevco: build, sign-off, tests
+# ==============================================================================
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil sizer-bench signoff pytest pending test clean startup-reltol pushing
+.PHONY: all setup gmid coil layout sizer-bench signoff pytest pending test clean startup-reltol pushing
 
-all: setup gmid coil signoff pending
+all: setup gmid coil layout signoff pending
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -20,20 +21,27 @@ build/gmid/nmos_L0.13.csv: gmid/sweep.py
 coil:
 	$(PYTHON) -m sizer --case sizer/design_case.toml --out ip/vco_coil.spice
 
+layout:
+	$(PYTHON) layout/vco_core.py --out build/layout/vco_core.gds
+
 sizer-bench:
 	$(PYTHON) -m sizer.bench
 
-# Each configuration whole, with its wall time (design-review R10). SIGNOFF OPEN passes (every
-# miss is listed in signoff/pending); FAIL, ERROR or a missing verdict stops the build.
+# Every configuration whole, side by side, each with its wall time (design review R10, D1).
+# SIGNOFF OPEN passes (every miss is listed in signoff/pending); FAIL, ERROR or a missing
+# verdict fails. vco_core is short: 2 cores; rufwakevco takes the rest.
 signoff:
-	@set -e; for c in $(CONFIGS); do \
-	  start=$$(date +%s); \
-	  signoff run $$c 2>&1 | tee build/signoff-$$(basename $$c .toml).log; \
-	  rc=$${PIPESTATUS[0]}; \
-	  echo "wall time of $$c: $$(( $$(date +%s) - start )) s"; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$c .toml).log); \
-	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff: $$c ended '$$last' (exit $$rc)"; exit 1;; esac; \
-	done
+	@mkdir -p build; pids=""; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); j=8; [ "$$n" = vco_core ] && j=2; \
+	  ( start=$$(date +%s); signoff run $$c -j $$j > build/signoff-$$n.log 2>&1; \
+	    echo "wall time of $$c: $$(( $$(date +%s) - start )) s" >> build/signoff-$$n.log ) & pids="$$pids $$!"; \
+	done; wait $$pids; fail=0; \
+	for c in $(CONFIGS); do \
+	  n=$$(basename $$c .toml); cat build/signoff-$$n.log; \
+	  last=$$(grep -v "^wall time" build/signoff-$$n.log | tail -n 1); \
+	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff: $$c ended '$$last'"; fail=1;; esac; \
+	done; exit $$fail
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -41,12 +49,12 @@ pytest:
 pending:
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 
-test: setup gmid coil signoff pending pytest
+test: setup gmid coil layout signoff pending pytest
 
 clean:
 	rm -rf build
 
-# Recorded runs, too long for CI; their results go into docs/review.md with the run's date.
+# Recorded runs, too long for CI; their results go into doc/review.md with the run's date.
 # Design review R4: the start-up bench at tt at reltol 1e-4 (sign-off) and 1e-6.
 startup-reltol:
 	mkdir -p build/records

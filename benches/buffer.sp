@@ -2,7 +2,6 @@ rufwakevco buffer: differential LO swing into the mixer model at both end codes
 *==============================================================================
 * buffer.sp                 LO buffer swing and edges, end codes
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters

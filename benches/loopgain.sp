@@ -2,7 +2,6 @@ rufwakevco loop gain: small-signal loop gain of the core at its enabled operatin
 *==============================================================================
 * loopgain.sp               Small-signal loop gain (gm/2) Rp, every code
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters

@@ -2,7 +2,6 @@ rufwakevco phase noise: a Leeson estimate from .noise at mid-tune (code 4, VTUNE
 *==============================================================================
 * noise.sp                  Phase-noise estimate inputs (Leeson)
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- supply, reference

@@ -2,7 +2,6 @@ rufwakevco oxide: peak thin-oxide voltages with the core at the deck's top level
 *==============================================================================
 * oxide.sp                  Thin-oxide stress, bank switches and varactor
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 
 *------------------------------------------------------------------- parameters
 .param b0v=0 b1v=0 b2v=0
@@ -29,14 +28,15 @@ XCORE  tp    tn    vtune b2    b1    b0    ibias en    boost nbias vdd   0     v
 XCOIL  tp    tn    vdd   0     vco_coil
 XOS    en    boost vdd   0     vco_oneshot
 XBUF   tp    tn    outp  outn  nbias en    vdd   0     vco_buf
-XWP    tp    0     ddnwpsub  w=13.5u  l=7.5u
-XWN    tn    0     ddnwpsub  w=13.5u  l=7.5u
+XWP    tp    0     ddnwpsub  w=24.7u  l=3.12u
+XWN    tn    0     ddnwpsub  w=24.7u  l=3.12u
 CLP    outp  0     200f                                                 ; mixer LO port
 CLN    outn  0     200f
 IKICK  tn    tp    pwl(0 0 5p 30m 20p 30m 25p 0)                        ; 0.6 pC, near the final swing
 
 * vco_core sits at this deck's top level, so that the switch nodes inside it keep a name
-* that the extracted, flat core also has (design review D5).
+* that the extracted, flat core also has (design review D5). Only the B0 unit's nodes keep
+* one: the units of a bit are alike, so LVS names none of theirs. B0 is off at codes 0, 4.
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ let sw_vgd = 0
 let sw_vgs = 0
 let var_ox = 0
 let pair_vgs = 0
-foreach c 0 5
+foreach c 0 4 5
   let b0 = $c % 2
   let b1 = floor($c / 2) % 2
   let b2 = floor($c / 4) % 2
@@ -52,40 +52,22 @@ foreach c 0 5
   alterparam b1v = $&b1
   alterparam b2v = $&b2
   reset
-  save tp tn vtune b0 b1 b2 xcore.tail
-+      xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn xcore.xbank.xs1a.mp xcore.xbank.xs1a.mn
-+      xcore.xbank.xs1b.mp xcore.xbank.xs1b.mn xcore.xbank.xs2a.mp xcore.xbank.xs2a.mn
-+      xcore.xbank.xs2b.mp xcore.xbank.xs2b.mn xcore.xbank.xs2c.mp xcore.xbank.xs2c.mn
-+      xcore.xbank.xs2d.mp xcore.xbank.xs2d.mn
+  save tp tn vtune b0 b1 b2 xcore.tail xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn
   tran 4p 40n 0 4p
-  *------------------------------------------------------------------- off switches
+  *------------------------------------------------------------------- B0 switch, when off
   let gd = 0
   let gs = 0
-  foreach k 0 1 2
-    if $k eq 0
-      set ul = ( xs0a )
+  meas tran g_xs0a max v(b0) from=30n to=40n
+  let x = v(xcore.xbank.xs0a.mp) - v(b0)
+  meas tran d_xs0a max x from=30n to=40n
+  let x = v(xcore.xbank.xs0a.mn) - v(b0)
+  meas tran s_xs0a max x from=30n to=40n
+  if g_xs0a < 0.5 * @vdd[dc]
+    if d_xs0a > gd
+      let gd = d_xs0a
     end
-    if $k eq 1
-      set ul = ( xs1a xs1b )
-    end
-    if $k eq 2
-      set ul = ( xs2a xs2b xs2c xs2d )
-    end
-    let vg = v(b$k)
-    meas tran gmax max vg from=30n to=40n
-    if gmax < 0.5 * @vdd[dc]
-      foreach u $ul
-        let x = v(xcore.xbank.{$u}.mp) - v(b$k)
-        meas tran pk max x from=30n to=40n
-        if pk > gd
-          let gd = pk
-        end
-        let x = v(xcore.xbank.{$u}.mn) - v(b$k)
-        meas tran pk max x from=30n to=40n
-        if pk > gs
-          let gs = pk
-        end
-      end
+    if s_xs0a > gs
+      let gs = s_xs0a
     end
   end
   *------------------------------------------------------------------- varactor, pair

@@ -2,7 +2,6 @@ rufwakevco power: steady-state supply power after the one-shot, VTUNE 0.54 V, en
 *==============================================================================
 * power.sp                  Supply power after the one-shot
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters

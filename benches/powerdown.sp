@@ -2,7 +2,6 @@ rufwakevco power-down: supply current with EN low, IBIAS 0, B = 111, VTUNE 1.08 
 *==============================================================================
 * powerdown.sp              Power-down current, each path apart
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- supply, reference
@@ -40,8 +39,8 @@ XC_TAIL ibiasc en boostc b2 b1 b0 tailc nbiasc vdd_tail 0 vco_tail
 VS_VARP tp tp_var 0
 VS_VARN tn tn_var 0
 XC_VAR tp_var tn_var vtune vco_var
-XC_WP tp_var 0 ddnwpsub w=13.5u l=7.5u
-XC_WN tn_var 0 ddnwpsub w=13.5u l=7.5u
+XC_WP tp_var 0 ddnwpsub w=24.7u l=3.12u
+XC_WN tn_var 0 ddnwpsub w=24.7u l=3.12u
 VS_BANKP tp tp_bank 0
 VS_BANKN tn tn_bank 0
 VS_BANK vddc vdd_bank 0

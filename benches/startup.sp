@@ -2,7 +2,6 @@ rufwakevco start-up: enable to the envelope within +-10% of its final value
 *==============================================================================
 * startup.sp                Start-up from power-down, one EN edge
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters

@@ -2,12 +2,11 @@ rufwakevco re-enable: start-up after EN low for 62.5 ns and for 31 ns
 *==============================================================================
 * startup_reenable.sp       Start-up after short EN-low pulses
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters
 .param code=0 enfin=0 pd=0 gn=0 f0=2.4e9 tsn=1n
-.param tf1=120n te2={tf1+62.5n} tf2={te2+200n} te3={tf2+31n} tend={te3+200n}
+.param tf1=80n te2={tf1+62.5n} tf2={te2+150n} te3={tf2+31n} tend={te3+150n}
 .param vtdc={1.08*(1-code/7)} bdc={code/7}
 
 *------------------------------------------------------------------- supply, reference
@@ -76,7 +75,7 @@ foreach c 0 7
   reset
   *------------------------------------------------------------------- EN pulses
   save xdut.tp xdut.tn en xdut.boost xdut.nbias vtune xdut.xcore.tail
-  tran 10p 613.5n 0 10p
+  tran 10p 473.5n 0 10p
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let en = v(en)

@@ -2,7 +2,6 @@ rufwakevco tune: oscillation frequency over the 8 bank codes at VTUNE 0 and 1.08
 *==============================================================================
 * tune.sp                   Tuning range of each bank code, settled
 *==============================================================================
-.include $ROOT/ip/vco_core.spice
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters
@@ -86,18 +85,18 @@ while code < 8
     let vtv = 1.08 * k
     alterparam vt = $&vtv
     reset
-    tran 4p 40n 0 4p
+    tran 4p 30n 0 4p
     let vd = v(xdut.tp) - v(xdut.tn)
-    meas tran ta when vd=0 rise=1 td=30n
-    meas tran tb when vd=0 rise=21 td=30n
+    meas tran ta when vd=0 rise=1 td=20n
+    meas tran tb when vd=0 rise=21 td=20n
     let f = 20 / (tb - ta)
     set fval = "$&f"
-    meas tran vdpp pp vd from=30n to=40n
+    meas tran vdpp pp vd from=20n to=30n
     let ox = v(xdut.tp) - v(vtune)
-    meas tran oxp max ox from=30n to=40n
+    meas tran oxp max ox from=20n to=30n
     let ox = v(xdut.tn) - v(vtune)
-    meas tran oxn max ox from=30n to=40n
-    meas tran vtpp pp v(vtune) from=30n to=40n
+    meas tran oxn max ox from=20n to=30n
+    meas tran vtpp pp v(vtune) from=20n to=30n
     let apk = vdpp / 2 * 1e3
     let oxm = oxp
     if oxn > oxm

@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Datasheet plots of rufwakevco, from the run folders of a `signoff run`.
-
-    python3 doc/plots.py [RUN]      RUN defaults to build/signoff/rufwakevco
-
-Writes doc/img/tuning.png (each bank code's range over VTUNE 0 to 1.08 V at tt, slow and
-fast, from the tune bench's logs) and doc/img/startup.png (V(TP) - V(TN), its envelope, EN
-and BOOST over the first EN edge at tt, code 7, VTUNE 0, from the start-up bench's
-waveforms). The PNGs are generated: they carry this script's name in their metadata, and the
-README names the run they came from.
-"""
+# ==============================================================================
+# plots.py                   Datasheet plots from a signoff run
+# ==============================================================================
+# plots.py [RUN]: RUN defaults to build/signoff/rufwakevco; writes doc/img/*.png.
 import os
 import re
 import sys

@@ -11,7 +11,7 @@ XOS    EN    BOOST VDD   VSS   vco_oneshot
 XBUF   TP    TN    OUTP  OUTN  NBIAS EN    VDD   VSS   vco_buf
 
 *------------------------------------------------------------------- varactor wells
-XWP    TP    VSS   ddnwpsub  w=13.5u  l=7.5u                            ; TP well as drawn
-XWN    TN    VSS   ddnwpsub  w=13.5u  l=7.5u                            ; TN well as drawn
+XWP    TP    VSS   ddnwpsub  w=24.7u  l=3.12u                            ; TP well as drawn
+XWN    TN    VSS   ddnwpsub  w=24.7u  l=3.12u                            ; TN well as drawn
 
 .ends rufwakevco

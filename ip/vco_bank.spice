@@ -40,8 +40,6 @@ XF08P  TP    VSS   cap_cmim                  w=7.6u  l=7.6u
 XF08N  TN    VSS   cap_cmim                  w=7.6u  l=7.6u
 XF09P  TP    VSS   cap_cmim                  w=7.6u  l=7.6u
 XF09N  TN    VSS   cap_cmim                  w=7.6u  l=7.6u
-XF10P  TP    VSS   cap_cmim                  w=7.6u  l=7.6u
-XF10N  TN    VSS   cap_cmim                  w=7.6u  l=7.6u
 
 *------------------------------------------------------------------- fine trim units
 XT01P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u           ; 10 fF differential each
@@ -50,8 +48,6 @@ XT02P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u
 XT02N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
 XT03P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u
 XT03N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
-XT04P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u
-XT04N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
 
 .ends vco_bank
 

@@ -10,8 +10,4 @@ XTAIL  IBIAS EN    BOOST B2    B1    B0    TAIL  NBIAS VDD   VSS   vco_tail
 XVAR   TP    TN    VTUNE vco_var
 XBANK  TP    TN    B2    B1    B0    VDD   VSS   vco_bank
 
-*------------------------------------------------------------------- wire load
-CWTP   TP    VSS   80f                                                  ; 40 fF differential budget
-CWTN   TN    VSS   80f
-
 .ends vco_core

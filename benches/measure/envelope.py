@@ -1,30 +1,10 @@
 #!/usr/bin/env python3
-"""Start-up figures of rufwakevco from the waveforms that benches/startup.sp wrote.
-
-    python3 benches/measure/envelope.py [DIR]
-
-DIR defaults to $SIGNOFF_DIR (the bench's run folder), else the working directory. For each
-bank code the deck wrote two wrdata files (set wr_singlescale, set wr_vecnames):
-
-    startup_codeN.txt  time tp tn en boost nbias vtune tail   EN edges from power-down
-    final_codeN.txt    time tp tn nbias                        from the enabled operating point
-
-The envelope of V(TP) - V(TN) is taken per half period: the peak |V(TP) - V(TN)| between two
-zero crossings (refined by a parabola through the peak sample and its neighbours), and the
-envelope at each half period is the mean of two adjacent peaks, i.e. half the peak-to-peak
-value, so a small differential offset does not ripple it. The final value is the mean of the
-envelope over the last FINAL_NS of the final-value run. For each rising edge of EN, t_settle
-is the time from the edge until the envelope enters the +-10% band around the final value for
-the last time, within the edge's window (up to the next falling edge of EN, or the end of the
-run); the envelope must then stay in the band for at least HOLD_NS.
-
-Prints `name = number` lines: per code and edge, then t_settle_eN_ns (edge N's worse code,
-printed only when every code's edge N settled), the worst peak oxide voltages, and
-t_settle_ns, the worst of all. An edge that never starts (the envelope stays below half its
-final value) or never settles is reported on a line without a number, t_settle_ns is not
-printed and the exit status is 1, so the start-up rows fail for a missing figure; a missing or
-unreadable file fails the same way.
-"""
+# ==============================================================================
+# envelope.py                Start-up figures from the tank envelope
+# ==============================================================================
+# Run as a post script of startup.sp and startup_reenable.sp: envelope.py [DIR]
+# (DIR: $SIGNOFF_DIR). An edge that never starts or never settles prints no figure
+# and exits 1, so its rows fail for a missing figure.
 import os
 import sys
 

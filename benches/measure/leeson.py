@@ -1,25 +1,8 @@
 #!/usr/bin/env python3
-"""Leeson phase-noise ESTIMATE for benches/noise.sp (stretch row phase_noise).
-
-Reads, from the run folder ($SIGNOFF_DIR, or the folder given as the first argument):
-  leeson_in.txt      amp_v (settled differential peak amplitude), f0_hz, rp_ohm (passive
-                     tank's parallel resistance at resonance), q_tank (its loaded Q), fres_hz
-  noise_contrib.txt  ngspice's `print all` of the noise1 plot at f0: onoise_spectrum and each
-                     device's contribution onoise_<device>
-
-Leeson's formula far above the tank's half bandwidth, without a flicker corner:
-
-    L(df) = 10 log10( 2 F k T / P_sig * (f0 / (2 Q df))^2 )
-
-with P_sig = amp^2 / (2 Rp), the power the tank dissipates, and F the noise factor: the total
-output noise density over the part that the passive losses make (every resistor: the coil's
-series and substrate resistances and any poly resistor). Every MOS contribution counts as the
-active part, so switch and varactor channel noise make F larger (pessimistic). T is taken at
-the simulation temperature (SIGNOFF_TEMP, default 27 C).
-
-Prints pn_1mhz_dbc (labelled an estimate by its name in the datasheet and this docstring), and
-pn_noise_factor. Exits 1 when an input is missing or unreadable.
-"""
+# ==============================================================================
+# leeson.py                  Leeson phase-noise estimate from .noise
+# ==============================================================================
+# Run as the post script of noise.sp: leeson.py [DIR]. The figure is an ESTIMATE.
 import math
 import os
 import re

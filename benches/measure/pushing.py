@@ -1,14 +1,8 @@
 #!/usr/bin/env python3
-"""Frequency pushing of rufwakevco from tune runs at several supplies (design review R7).
-
-    python3 benches/measure/pushing.py FOLDER
-
-FOLDER holds one run folder per supply (`signoff sim ... tune --at vdd=...` writes them), each
-with the deck (run.sp, whose `.param vdd=` line gives the supply) and its log (run.log, with
-the tune bench's lo_ghz_codeK and hi_ghz_codeK lines). For each code and each end of VTUNE it
-prints the pushing between the lowest and the highest supply in MHz/V, and pushing_max_mhz_v,
-the largest magnitude. Exits 1 when fewer than two supplies, or a figure, can be read.
-"""
+# ==============================================================================
+# pushing.py                 Frequency pushing from tune runs (R7)
+# ==============================================================================
+# pushing.py FOLDER: the tune bench's runs at several supplies (make pushing).
 import glob
 import os
 import re

@@ -50,7 +50,7 @@ wire-load estimate until it is drawn ("met on the schematic"). Corners: tt (1.2 
 | phase_noise (stretch): Leeson ESTIMATE from .noise, mid-tune | <= -110 dBc/Hz | -117.7 | -116.5 | -116.9 | met on the schematic | A |
 | startup_fast (stretch, tt only) | <= 150 ns | 25.2 | | | met on the schematic | A |
 
-The project's own rows (design-review findings and second-review cases, docs/review.md):
+The project's own rows (design-review findings and second-review cases, doc/review.md):
 
 | row | limit | tt | slow | fast | status | run |
 |---|---|---|---|---|---|---|
@@ -61,23 +61,23 @@ The project's own rows (design-review findings and second-review cases, docs/rev
 | startup_reenable: after 62.5 ns of EN low, IBIAS left on (second review 1, 2) | <= 300 ns | 24.5 | 39.0 | 21.2 | met on the schematic | A |
 | startup_short_low: after 31 ns of EN low (R11) | <= 300 ns | 24.7 | 39.0 | 21.5 | met on the schematic | A |
 
-![Each bank code's range over VTUNE 0 to 1.08 V at the three corners](docs/img/tuning.png)
+![Each bank code's range over VTUNE 0 to 1.08 V at the three corners](doc/img/tuning.png)
 
 *Tuning ranges per bank code at slow, tt and fast, against the 2.35 to 2.45 GHz band: run A's
-tune bench, drawn by `python3 docs/plots.py`.*
+tune bench, drawn by `python3 doc/plots.py`.*
 
-![Start-up at tt, code 7, VTUNE 0](docs/img/startup.png)
+![Start-up at tt, code 7, VTUNE 0](doc/img/startup.png)
 
 *Start-up from power-down at tt, code 7, VTUNE 0 (the slower end code): the tank's differential
 voltage, its envelope, EN and BOOST. Run A's start-up bench, first EN edge, drawn by
-`python3 docs/plots.py`.*
+`python3 doc/plots.py`.*
 
 Sizer benchmark (`make sizer-bench`, 2026-12-25, commit 0553f49): the search used 362
 evaluations on the design case (enumeration: 1.44e9 grid coils), 197 on the study's case-A
 problem and 221 on its case-C problem (enumeration: 2.5e6 each), and reached enumeration's
 best Q on all three (13.502, 11.115, 9.213). The published multi-level study needed 380 to 495
 evaluations; this sizer needs fewer, mainly because it polls d_in as its place inside the
-inductance band (docs/sizer.md). Study coils at its Table 1 parameters: case A 7.001 nH,
+inductance band (doc/sizer.md). Study coils at its Table 1 parameters: case A 7.001 nH,
 Q 3.904; case C 7.170 nH, Q 9.213 (thickness 1.20 um, fitted on case A; case C is the check).
 
 ## Signal interface
@@ -117,7 +117,7 @@ Q 3.904; case C 7.170 nH, Q 9.213 (thickness 1.20 um, fitted on case A; case C i
 ## Known issues
 
 - The design departs from the architecture's first budgets, each with its reason beside the
-  device and in docs/failures.md: tail 0.9 mA (not 1.5), pair 240 um at gm/ID 21, boost leg
+  device and in doc/failures.md: tail 0.9 mA (not 1.5), pair 240 um at gm/ID 21, boost leg
   +5.6%, 14 fixed MIM units (not 17); vco_var has a fourth port, VSS, for its n-well junctions.
 - The varactor's thin oxide sees 1.60 V at the fast corner, 50 mV under the kit's 1.65 V; the
   amplitude-regulation loop of later work would widen that.
@@ -145,10 +145,10 @@ is on the pending list.
   `.ci/run` calls it, after installing what it needs into build/venv.
 - `make sizer-bench`: the sizer's search against exhaustive enumeration.
 - `make startup-reltol` (design review R4) and `make pushing` (R7): recorded runs, too long
-  for CI; their results are in docs/review.md.
+  for CI; their results are in doc/review.md.
 - While designing: `signoff sim signoff/rufwakevco.toml BENCH --corner tt --samples 0`.
 
 Layout of the repository: ip/ (blocks), benches/ and benches/measure/ (decks and their
 measurements), sizer/ (coil sizer), gmid/ (gm/ID sweeps), signoff/ (configuration, lock copy,
 pending list), tests/ (pytest; inputs in tests/cases/, outside files in tests/fixtures/),
-docs/ (sizer, review table, design failures).
+doc/ (sizer, review table, design failures).
