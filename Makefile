@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout sizer-bench signoff pytest pending test clean startup-reltol pushing
+.PHONY: all setup gmid coil layout sizer-bench signoff pytest pending test clean startup-reltol pushing crossings
 
 all: setup gmid coil layout signoff pending
 
@@ -71,3 +71,15 @@ pushing:
 	signoff sim signoff/rufwakevco.toml tune --corner tt --at vdd=1.08,1.2,1.32 \
 	  --out build/records/pushing > build/records/pushing.log 2>&1
 	set -o pipefail; $(PYTHON) benches/measure/pushing.py build/records/pushing/spec/tune | tee build/records/pushing.txt
+
+# Design review F1 to F3: run A's six corner crossings on the current design, extracted.
+CROSSINGS := slow_cmin: fast_cmax: slow:temp=85 fast:temp=-40 fast:vdd=1.08 slow:vdd=1.32
+crossings:
+	mkdir -p build/records/crossings
+	set -e; for x in $(CROSSINGS); do \
+	  c=$${x%%:*}; a=$${x#*:}; n=$$c$${a:+_$${a/=/}}; \
+	  signoff sim signoff/rufwakevco.toml tune loopgain oxide startup buffer powerdown \
+	    --corner $$c $${a:+--at $$a} --samples 0 --out build/records/crossings/$$n \
+	    > build/records/crossings/$$n.log 2>&1; \
+	done
+	set -o pipefail; $(PYTHON) benches/measure/crossings.py build/records/crossings | tee build/records/crossings.txt

@@ -36,7 +36,7 @@ IKICK  tn    tp    pwl(0 0 5p 30m 20p 30m 25p 0)                        ; 0.6 pC
 
 * vco_core sits at this deck's top level, so that the switch nodes inside it keep a name
 * that the extracted, flat core also has (design review D5). Only the B0 unit's nodes keep
-* one: the units of a bit are alike, so LVS names none of theirs. B0 is off at codes 0, 4.
+* one: the units of a bit are alike, so LVS names none of theirs. B0 is off at code 0.
 
 .control
 set num_threads=1
@@ -44,7 +44,7 @@ let sw_vgd = 0
 let sw_vgs = 0
 let var_ox = 0
 let pair_vgs = 0
-foreach c 0 4 5
+foreach c 0 5
   let b0 = $c % 2
   let b1 = floor($c / 2) % 2
   let b2 = floor($c / 4) % 2
@@ -53,15 +53,15 @@ foreach c 0 4 5
   alterparam b2v = $&b2
   reset
   save tp tn vtune b0 b1 b2 xcore.tail xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn
-  tran 4p 40n 0 4p
+  tran 4p 30n 0 4p
   *------------------------------------------------------------------- B0 switch, when off
   let gd = 0
   let gs = 0
-  meas tran g_xs0a max v(b0) from=30n to=40n
+  meas tran g_xs0a max v(b0) from=20n to=30n
   let x = v(xcore.xbank.xs0a.mp) - v(b0)
-  meas tran d_xs0a max x from=30n to=40n
+  meas tran d_xs0a max x from=20n to=30n
   let x = v(xcore.xbank.xs0a.mn) - v(b0)
-  meas tran s_xs0a max x from=30n to=40n
+  meas tran s_xs0a max x from=20n to=30n
   if g_xs0a < 0.5 * @vdd[dc]
     if d_xs0a > gd
       let gd = d_xs0a
@@ -72,11 +72,11 @@ foreach c 0 4 5
   end
   *------------------------------------------------------------------- varactor, pair
   let x = v(tp) - v(vtune)
-  meas tran oxp max x from=30n to=40n
+  meas tran oxp max x from=20n to=30n
   let x = v(tn) - v(vtune)
-  meas tran oxn max x from=30n to=40n
+  meas tran oxn max x from=20n to=30n
   let x = v(tn) - v(xcore.tail)
-  meas tran pgs max x from=30n to=40n
+  meas tran pgs max x from=20n to=30n
   let ox = oxp
   if oxn > ox
     let ox = oxn

@@ -38,11 +38,12 @@ def finish(fig, ax, xlabel, ylabel, legend_at, out):
 
 def tuning(run, out):
     fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    for corner, colour, dx in (("slow", "tab:blue", -0.2), ("tt", "k", 0.0), ("fast", "tab:red", 0.2)):
+    for corner, colour, dx in (("slow_cmin", "tab:cyan", -0.3), ("slow", "tab:blue", -0.15), ("tt", "k", 0.0),
+                               ("fast", "tab:red", 0.15), ("fast_cmax", "tab:orange", 0.3)):
         f = figures(os.path.join(run, "spec", "tune", corner, "run.log"))
         for code in range(8):
             lo, hi = f[f"lo_ghz_code{code}"], f[f"hi_ghz_code{code}"]
-            ax.plot([code + dx, code + dx], [lo, hi], color=colour, lw=3,
+            ax.plot([code + dx, code + dx], [lo, hi], color=colour, lw=2,
                     label=corner if code == 0 else None)
     ax.axhspan(2.35, 2.45, color="0.85", zorder=0, label="2.35 to 2.45 GHz")
     finish(fig, ax, "bank code (B2 B1 B0)", "frequency (GHz), VTUNE 0 to 1.08 V", "upper right", out)
@@ -63,7 +64,7 @@ def startup(run, out):
 
 def main(argv):
     run = argv[0] if argv else os.path.join(ROOT, "build", "signoff", "rufwakevco")
-    img = os.path.join(ROOT, "docs", "img")
+    img = os.path.join(ROOT, "doc", "img")
     os.makedirs(img, exist_ok=True)
     tuning(run, os.path.join(img, "tuning.png"))
     startup(run, os.path.join(img, "startup.png"))

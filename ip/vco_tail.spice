@@ -33,8 +33,8 @@ XB3P   BDB   BD    VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u
 XB3N   BDB   BD    VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u
 
 *------------------------------------------------------------------- tail
-XTM    TAIL  NBIAS FT    VSS   sg13_lv_nmos  w=45u   l=0.2u  ng=18    ; 18 units, 0.9 mA
-XTF    FT    EN    VSS   VSS   sg13_lv_nmos  w=90u   l=0.13u ng=18    ; 18 unit footers
+XTM    TAIL  NBIAS FT    VSS   sg13_lv_nmos  w=40u   l=0.2u  ng=16    ; 16 units, 0.8 mA
+XTF    FT    EN    VSS   VSS   sg13_lv_nmos  w=80u   l=0.13u ng=16    ; 16 unit footers
 
 *------------------------------------------------------------------- code units
 XA2P   EB2N  EN    VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u          ; NAND(EN, B2)
@@ -57,8 +57,10 @@ XI0P   EB0   EB0N  VDD   VDD   sg13_lv_pmos  w=1u    l=0.13u
 XI0N   EB0   EB0N  VSS   VSS   sg13_lv_nmos  w=0.5u  l=0.13u
 XTC2   TAIL  NBIAS FC2   VSS   sg13_lv_nmos  w=10u   l=0.2u  ng=4     ; 4 units on B2
 XTC2F  FC2   EB2   VSS   VSS   sg13_lv_nmos  w=20u   l=0.13u ng=4
-XTC1   TAIL  NBIAS FC1   VSS   sg13_lv_nmos  w=2.5u  l=0.2u           ; 1 unit on B1
-XTC1F  FC1   EB1   VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
+XTC1A  TAIL  NBIAS FC1A  VSS   sg13_lv_nmos  w=2.5u  l=0.2u           ; 2 units on B1
+XTC1AF FC1A  EB1   VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
+XTC1B  TAIL  NBIAS FC1B  VSS   sg13_lv_nmos  w=2.5u  l=0.2u
+XTC1BF FC1B  EB1   VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
 XTC0   TAIL  NBIAS FC0   VSS   sg13_lv_nmos  w=2.5u  l=0.2u           ; 1 unit on B0
 XTC0F  FC0   EB0   VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
 
@@ -66,7 +68,7 @@ XTC0F  FC0   EB0   VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
 XBSM   TAIL  IBIAS FB    VSS   sg13_lv_nmos  w=2.5u  l=0.2u           ; 1 unit, +5.6%
 XBSF   FB    BOOST VSS   VSS   sg13_lv_nmos  w=5u    l=0.13u
 
-* The tank's Rp falls with its capacitance (Rp = L / (C Rs)), so the code units raise the
-* tail with the bank code and hold the loop gain at code 7 without raising code 0's swing.
+* The tank's Rp falls with its capacitance (Rp = L / (C Rs)), so the tail gains one unit for
+* each bank unit switched in: loop gain and swing stay nearly flat over the codes.
 
 .ends vco_tail

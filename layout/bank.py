@@ -471,15 +471,4 @@ def build():
 
 # ------------------------------------------------------------------- alone, for checks
 if __name__ == "__main__":
-    import argparse
-
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/layout/vco_bankvar.gds")
-    args = ap.parse_args()
-    grp = build()
-    top = kit.gdstk.Cell("vco_bankvar")
-    placed = grp.place(top, 0, 0)
-    for name in ("TP", "TN", "VTUNE", "B2", "B1", "B0", "VDD", "VSS"):
-        metal, b = placed.pins[name][0]
-        kit.label(top, metal, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, name)
-    kit.write(top, kit.ROOT / args.out)
+    kit.write_alone(build, "vco_bankvar")

@@ -438,3 +438,18 @@ def write(top, path):
     lib.add(top, *top.dependencies(True))
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     lib.write_gds(str(path))
+
+
+def write_alone(build, name):
+    """A group on its own, every pin labelled, for its own DRC and LVS: --out PATH."""
+    import argparse
+
+    ap = argparse.ArgumentParser()
+    ap.add_argument("--out", default=f"build/layout/{name}.gds")
+    args = ap.parse_args()
+    top = gdstk.Cell(name)
+    placed = build().place(top, 0, 0)
+    for pin, items in placed.pins.items():
+        metal, b = items[0]
+        label(top, metal, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, pin)
+    write(top, ROOT / args.out)

@@ -158,15 +158,4 @@ def build():
 
 # ------------------------------------------------------------------- alone, for checks
 if __name__ == "__main__":
-    import argparse
-
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/layout/vco_pair.gds")
-    args = ap.parse_args()
-    grp = build()
-    top = kit.gdstk.Cell("vco_pair")
-    placed = grp.place(top, 0, 0)
-    for name in ("TP", "TN", "TAIL", "VSS"):
-        metal, b = placed.pins[name][0]
-        kit.label(top, metal, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, name)
-    kit.write(top, kit.ROOT / args.out)
+    kit.write_alone(build, "vco_pair")

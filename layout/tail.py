@@ -18,8 +18,8 @@ kit.need("rhigh", **RES)
 kit.need("cmim", **CAP)
 
 # Mirror row, one column a unit over its footer: X dummy, D diode, T tail (XTM),
-# 2 1 0 code units, B boost. T and 2 mirror about D; 1 and 0 flank it; B faces a dummy.
-PATTERN = "XTTT2TTTT2TTB1D0XTT2TTTT2TTTX"
+# 2 1 0 code units, B boost. T, 2 and 1 mirror about D; 0 beside it; B faces a dummy.
+PATTERN = "X1TT2TTTT2TTBXD0XTT2TTTT2TT1X"
 SHARED = {"T": "FT", "2": "FC2"}           # sources joined on gap tracks
 FOOT_GATE = {"D": "EN", "T": "EN", "2": "EB2", "1": "EB1", "0": "EB0", "B": "BOOST"}
 MIRROR_NETS = ["EN", "EB2", "EB1", "EB0", "BOOST"]   # top tracks of the channel
@@ -543,15 +543,4 @@ def build():
 
 # ------------------------------------------------------------------- alone, for checks
 if __name__ == "__main__":
-    import argparse
-
-    ap = argparse.ArgumentParser()
-    ap.add_argument("--out", default="build/layout/vco_tail.gds")
-    args = ap.parse_args()
-    grp = build()
-    top = kit.gdstk.Cell("vco_tail")
-    placed = grp.place(top, 0, 0)
-    for name, items in placed.pins.items():
-        metal, b = items[0]
-        kit.label(top, metal, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, name)
-    kit.write(top, kit.ROOT / args.out)
+    kit.write_alone(build, "vco_tail")

@@ -15,6 +15,7 @@ HOLD_NS = 30.0  # least time the envelope must be seen inside the band after t_s
 FINAL_NS = 40.0  # the last part of the final-value run that gives the final value
 DRIFT_NS = 20.0  # the part of a window's end that gives its end value (drift)
 START_SHARE = 0.5  # an edge that never reaches this share of the final value has not started
+FALL_SHARE = 0.9  # a window ends where EN has fallen to this share: the tail turns off before 50%
 MIN_FINAL_V = 0.05  # a final value below this (V, differential peak) is no oscillation
 CODES = (0, 7)
 
@@ -164,7 +165,7 @@ def analyse_code(folder, code, out, failures):
     te, env = envelope(t, vd)
     half = 0.5 * su["en"].max()
     rises = crossings(t, su["en"], half, True)
-    falls = crossings(t, su["en"], half, False)
+    falls = crossings(t, su["en"], FALL_SHARE * su["en"].max(), False)   # window ends as EN starts to fall
     bfalls = crossings(t, su["boost"], 0.5 * su["boost"].max(), False) \
         if su["boost"].max() > half else np.array([])
     if len(rises) == 0 and su["en"][0] >= half:
