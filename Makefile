@@ -6,9 +6,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout sizer-bench signoff pytest pending test clean startup-reltol pushing crossings
+.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings
 
-all: setup gmid coil layout signoff pending
+all: setup gmid coil layout extract signoff pending
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,6 +23,11 @@ coil:
 
 layout:
 	$(PYTHON) layout/vco_core.py --out build/layout/vco_core.gds
+
+# The macro's benches simulate Magic's extraction with each MOS finger's twins merged (m).
+extract: layout
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge.py build/extracted/vco_core.spice build/extracted/vco_core.merged.spice
 
 sizer-bench:
 	$(PYTHON) -m sizer.bench
@@ -49,14 +54,14 @@ pytest:
 pending:
 	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
 
-test: setup gmid coil layout signoff pending pytest
+test: setup gmid coil layout extract signoff pending pytest
 
 clean:
 	rm -rf build
 
 # Recorded runs, too long for CI; their results go into doc/review.md with the run's date.
 # Design review R4: the start-up bench at tt at reltol 1e-4 (sign-off) and 1e-6.
-startup-reltol:
+startup-reltol: extract
 	mkdir -p build/records
 	set -o pipefail; for r in 1e-4 1e-6; do \
 	  signoff sim signoff/rufwakevco.toml startup --corner tt --samples 0 -D reltol=$$r \
@@ -66,7 +71,7 @@ startup-reltol:
 	done | tee build/records/startup-reltol.txt
 
 # Design review R7: frequency pushing, the tune bench at tt at 1.08, 1.2 and 1.32 V.
-pushing:
+pushing: extract
 	mkdir -p build/records
 	signoff sim signoff/rufwakevco.toml tune --corner tt --at vdd=1.08,1.2,1.32 \
 	  --out build/records/pushing > build/records/pushing.log 2>&1
@@ -74,7 +79,7 @@ pushing:
 
 # Design review F1 to F3: run A's six corner crossings on the current design, extracted.
 CROSSINGS := slow_cmin: fast_cmax: slow:temp=85 fast:temp=-40 fast:vdd=1.08 slow:vdd=1.32
-crossings:
+crossings: extract
 	mkdir -p build/records/crossings
 	set -e; for x in $(CROSSINGS); do \
 	  c=$${x%%:*}; a=$${x#*:}; n=$$c$${a:+_$${a/=/}}; \

@@ -70,7 +70,7 @@ foreach c 0 7
   reset
   *------------------------------------------------------------------- start-up
   save xdut.tp xdut.tn en xdut.boost xdut.nbias vtune xdut.xcore.tail
-  tran 20p 300n 0 20p
+  tran 10p 300n 0 10p
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let en = v(en)
@@ -84,7 +84,7 @@ foreach c 0 7
   alterparam enfin=1
   reset
   save xdut.tp xdut.tn xdut.nbias
-  tran 20p 80n 0 20p
+  tran 10p 80n 0 10p
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let nbias = v(xdut.nbias)

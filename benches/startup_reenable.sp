@@ -75,7 +75,7 @@ foreach c 0 7
   reset
   *------------------------------------------------------------------- EN pulses
   save xdut.tp xdut.tn en xdut.boost xdut.nbias vtune xdut.xcore.tail
-  tran 20p 473.5n 0 20p
+  tran 10p 473.5n 0 10p
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let en = v(en)
@@ -89,7 +89,7 @@ foreach c 0 7
   alterparam enfin=1
   reset
   save xdut.tp xdut.tn xdut.nbias
-  tran 20p 80n 0 20p
+  tran 10p 80n 0 10p
   let tp = v(xdut.tp)
   let tn = v(xdut.tn)
   let nbias = v(xdut.nbias)

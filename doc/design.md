@@ -33,8 +33,9 @@ made the room:
 - **Fixed units.** They went from 14 units of 7 um to 10 units of 7.6 um, plus 4 fine units.
   A fine unit is 3.6 um square: 20 fF per side, 10 fF differential.
 
-The fine units set the trim step after extraction. One whole unit moves f_high at fast_cmax
-by about 55 MHz, which is too coarse. The trim changes the count of fixed and fine units in
+The fine units set the trim step after extraction. One whole unit moved f_high at fast_cmax
+by 49 MHz on the extracted core, which is too coarse. The extracted core needed 9 fixed
+units and 3 fine units (doc/failures.md, 19). The trim changes the count of fixed and fine units in
 vco_bank.spice and in layout/bank.py; it does not change the drawing.
 
 ### 1.3 Varactor
@@ -103,11 +104,11 @@ at 0.50 V. Every unit has its own EN footer (5 um, 0.13 um, 6 mV), so the diode,
 buffer units see the same source drop.
 
 The tail's parts:
-- **Base tail:** 18 units, 0.9 mA.
-- **Code units:** 4 on B2, 1 on B1 and 1 on B0, each unit over a footer driven by EN AND Bx
-  (design review F2).
+- **Base tail:** 16 units, 0.8 mA.
+- **Code units:** 4 on B2, 2 on B1 and 1 on B0, one for each bank unit, each over a footer
+  driven by EN AND Bx (design review F2).
 - **Boost leg:** one unit while BOOST is high, +5.6%.
-- **Filter:** rhigh 1.0 MOhm with a 1.0 pF MIM, a 1 us corner. The bias node, with the 56
+- **Filter:** rhigh 1.0 MOhm with a 1.0 pF MIM, a 1 us corner. The bias node, with the 57
   gates on it, is about 1.3 pF, so 50 uA brings it up in under 40 ns.
 - **Bypass:** a transmission gate across the filter R while BOOST is high. Its NMOS alone is
   off at slow (a 0.62 V node at VDD 1.08 V), so the PMOS carries it there.
@@ -144,7 +145,11 @@ fast and -40 C on the schematic:
 | run A design | 18 at every code | 2.25 (code 7) | 1.612 V (code 0) |
 | 1 | 18, +3 on B2, +1 on B1 | 2.50 (code 7) | not run |
 | 2 | 18, +4 on B2, +1 on B1, +1 on B0 | 2.66 (code 7) | 1.623 V (code 5) |
+| 3 | 16, +4 on B2, +2 on B1, +1 on B0 | 2.595 (extracted) | 1.614 V; 1.633 V in the worst of 8 mismatch samples (extracted) |
 
-Attempt 2 is the design. The oxide's least margin is now 27 mV at code 5, and the tail
-mirror's mismatch moves it. The project row oxide_varactor_mismatch holds it over fixed-seed
-samples at fast and cold.
+Attempt 2 failed on the extracted core. One of its mismatch samples put 1.655 V on the
+varactor (doc/failures.md, 20). Attempt 3 is the design: one tail unit for each bank unit
+switched in. Rp falls about as 1/C, and the bank's units are most of the capacitance that a
+code adds, so a tail that grows in the same steps holds the swing and the loop gain nearly
+flat. The extracted figures of attempt 3 come from a signoff sim run on the tree of commit
+e74e75f (doc/failures.md, 20).

@@ -98,3 +98,42 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
 18. **The re-enable bench's rows found no edge 3.** The bench starts at the enabled operating
     point, so envelope.py counts the first rising edge of EN, after the 62.5 ns pulse, as
     edge 1. Fix: the rows startup_reenable and startup_short_low read edges 1 and 2.
+19. **The extracted core ran 70 MHz lower than the schematic with its wire-load estimate.**
+    Extracted tune at fast_cmax (signoff sim, working tree of commit c146156 before its
+    trim) gave f_high 2.427 GHz, 23 MHz under 2.45. Cause: the tank capacitance grew by 66
+    fF against the schematic with the estimate. TP and TN carry 111.7 fF of wiring each,
+    not 80 fF, and the extracted devices carry their drawn junction areas, which the
+    schematic's devices do not (kit-notes: junction areas default to zero). Fix: the trim
+    the fine units were drawn for, 10 to 9 fixed units and 4 to 3 fine units. The
+    clean-clone run of c146156 then gave 2.488 GHz at fast_cmax and 2.305 GHz at slow_cmin.
+20. **The varactor's oxide passed 1.65 V in one mismatch sample.** The clean-clone CI run of
+    commit c146156 gave 1.6554 V at fast and -40 C, sample 3, code 5, with a nominal 1.636 V.
+    Cause: the code units over-compensated. Code 5 had 23 tail units against the 21 that
+    hold its swing at code 0's, and the single diode unit's mismatch moves the whole tail
+    by a few per cent. Fix: one tail unit for each bank unit switched in (16 base units; 4
+    on B2, 2 on B1, 1 on B0), which makes the swing and the loop gain nearly flat over the
+    codes. A signoff sim run of the oxide and loopgain benches on the tree of commit
+    e74e75f (extracted; it started before that commit cut the oxide deck to codes 0 and 5)
+    gave 1.633 V in the worst of 8 samples and a loop gain of 2.595 at slow and hot.
+21. **The re-enable bench found no settled edge at slow.** In the same CI run, the envelope
+    was 16.7% under its final value at the end of the first window. Cause: the window ended
+    at EN's 50% crossing, but the kit inverter's slow falling edge has begun to turn the
+    tail off before it. The envelope was at -5% until then. Fix: a window ends where EN
+    has fallen to 90%.
+22. **CI took 2732 s for the macro's configuration, against a 30 minute aim.** This was the
+    same CI run. Cause: the extracted core has one PSP instance a finger (289 MOS against
+    about 50 in the schematic), and the decks kept schematic-era steps and windows: start-up
+    at 10 ps, tune settling 30 ns, and the oxide deck at three codes. Fix:
+    - start-up decks at a 20 ps step (scratch, schematic at tt: t_settle +1.4 to +1.8%,
+      final value +0.03%, oxide unchanged);
+    - tune settling 20 ns (scratch, tt: every code's range within 10 kHz);
+    - the oxide deck at codes 0 and 5;
+    - the longest benches listed first.
+23. **Extracted benches ran 9 to 12 times slower than on the schematic.** Cause: Magic's
+    netlist has one PSP instance a finger, 289 MOS in all. Merging each set of equal
+    fingers into one instance with ng lost 146 fF on TP. Given its junction areas
+    from outside, the kit's model does not scale them for ng. Fix: layout/merge.py merges
+    equal fingers with m and each finger's mean junctions. TP's capacitance at 2.4 GHz is
+    then equal to the unmerged netlist's to seven digits (1.769788 pF, a scratch AC deck at
+    tt). The tune bench at tt printed the same figures, in 285 s against 860 s. The merged
+    fingers of a device share one mismatch draw, as the schematic's device does.
