@@ -59,7 +59,7 @@ test: setup gmid coil layout extract signoff pending pytest
 clean:
 	rm -rf build
 
-# Recorded runs, too long for CI; their results go into doc/review.md with the run's date.
+# Recorded runs, too long for CI; their results go into doc/design_review.rst with the run that made them.
 # Design review R4: the start-up bench at tt at reltol 1e-4 (sign-off) and 1e-6.
 startup-reltol: extract
 	mkdir -p build/records
@@ -81,10 +81,10 @@ pushing: extract
 CROSSINGS := slow_cmin: fast_cmax: slow:temp=85 fast:temp=-40 fast:vdd=1.08 slow:vdd=1.32
 crossings: extract
 	mkdir -p build/records/crossings
-	set -e; for x in $(CROSSINGS); do \
+	pids=""; for x in $(CROSSINGS); do \
 	  c=$${x%%:*}; a=$${x#*:}; n=$$c$${a:+_$${a/=/}}; \
-	  signoff sim signoff/rufwakevco.toml tune loopgain oxide startup buffer powerdown \
+	  signoff sim signoff/rufwakevco.toml tune loopgain oxide startup buffer powerdown -j 2 \
 	    --corner $$c $${a:+--at $$a} --samples 0 --out build/records/crossings/$$n \
-	    > build/records/crossings/$$n.log 2>&1; \
-	done
+	    > build/records/crossings/$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; wait $$pids
 	set -o pipefail; $(PYTHON) benches/measure/crossings.py build/records/crossings | tee build/records/crossings.txt
