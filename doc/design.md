@@ -12,8 +12,8 @@ The coil is the sizer's octagon: 3 turns, w 13.99 um, d_in 207.66 um, TopMetal2,
 differential. Its series R is held at or above the value that gives Q 12 at 2.4 GHz over -40
 to 85 C, so the coil's Q is 11.2 to 12.0 (doc/sizer.md). With a fixed series R, the tank's
 parallel resistance is Rp = L / (C Rs). Rp therefore falls as the capacitance grows:
-loopgain.sp at slow and 85 C printed 700 ohm at code 0 and 541 ohm at code 7, both at
-VTUNE 0 (commit of this page).
+loopgain.sp at slow and 85 C printed 695 ohm at code 0 and 525 ohm at code 7, both at
+VTUNE 0 (run B of doc/design_review.rst, extracted core).
 
 ### 1.2 Capacitance and the tuning range
 
@@ -137,19 +137,20 @@ rhigh's +-25% and -2300 ppm/K would spread 70 ns to 41 to 111 ns with the MIM's 
 
 The loop gain must be at least 2.5 at every corner and at slow and hot. The oxide limit (the
 kit's |VGS| <= 1.65 V, process specification 2.1 and 2.2) binds at fast and cold, where the
-swing is largest. The attempts, each a loopgain.sp run at slow and 85 C and a tune.sp run at
-fast and -40 C on the schematic:
+swing is largest. Attempts 1 and 2 were scratch runs on the schematic (loopgain.sp at slow and
+85 C, tune.sp at fast and -40 C). Attempt 3's figures come from run B of
+doc/design_review.rst, on the extracted core (loop_gain_slow_hot, oxide_varactor_fast_cold,
+oxide_varactor_mismatch):
 
 | attempt | tail units by code | least loop gain, slow 85 C | varactor oxide, fast -40 C |
 |---|---|---|---|
 | run A design | 18 at every code | 2.25 (code 7) | 1.612 V (code 0) |
 | 1 | 18, +3 on B2, +1 on B1 | 2.50 (code 7) | not run |
 | 2 | 18, +4 on B2, +1 on B1, +1 on B0 | 2.66 (code 7) | 1.623 V (code 5) |
-| 3 | 16, +4 on B2, +2 on B1, +1 on B0 | 2.595 (extracted) | 1.614 V; 1.633 V in the worst of 8 mismatch samples (extracted) |
+| 3 | 16, +4 on B2, +2 on B1, +1 on B0 | 2.595 (code 7) | 1.614 V; at most 1.625 V over 8 mismatch samples |
 
 Attempt 2 failed on the extracted core. One of its mismatch samples put 1.655 V on the
 varactor (doc/failures.md, 20). Attempt 3 is the design: one tail unit for each bank unit
 switched in. Rp falls about as 1/C, and the bank's units are most of the capacitance that a
 code adds, so a tail that grows in the same steps holds the swing and the loop gain nearly
-flat. The extracted figures of attempt 3 come from a signoff sim run on the tree of commit
-e74e75f (doc/failures.md, 20).
+flat.
