@@ -1,11 +1,8 @@
 #!/usr/bin/env python3
-"""Read a point of the gm/ID tables that gmid/sweep.py writes.
-
-    python3 gmid/lookup.py nmos 0.13 --gm-id 14 [--id 0.75e-3]
-
-prints VGS, ID/W, gm/gds, fT and Cgg/W at that gm/ID (interpolated on the strong-inversion
-side of the table's peak), and with --id the width that carries that current.
-"""
+# ==============================================================================
+# lookup.py                  One point of the gm/ID tables
+# ==============================================================================
+# python3 gmid/lookup.py nmos 0.13 --gm-id 14 [--id 0.75e-3]
 import argparse
 import os
 import sys

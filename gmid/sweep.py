@@ -1,18 +1,10 @@
 #!/usr/bin/env python3
-"""gm/ID tables of the kit's thin-oxide devices (sg13_lv_nmos, sg13_lv_pmos) at the typical corner.
-
-For each device and length, ngspice sweeps |VGS| from 0.10 to 1.20 V in 10 mV steps at
-|VDS| = 0.6 V (the pair's and tail's typical drain-source voltage), VSB = 0, W = 10 um in one
-finger, 27 C, and reads the PSP model's own operating-point values (ids, gm, gds, cgg and the two
-overlap capacitances). The tables written to build/gmid/<dev>_L<l>.csv hold
-
-    vgs_v, id_a, gm_id_per_v, id_w_a_per_um, gm_gds, ft_ghz, cgg_w_ff_per_um
-
-with Cgg = cgg + cgsol + cgdol (intrinsic plus overlap, as a driving stage sees it) and
-fT = gm / (2 pi Cgg). Device sizes in ip/ cite a point of these tables by device, L and gm/ID.
-
-Usage: python3 gmid/sweep.py [--out build/gmid]
-"""
+# ==============================================================================
+# sweep.py                   gm/ID tables of sg13_lv devices
+# ==============================================================================
+# python3 gmid/sweep.py [--out build/gmid]
+# |VGS| 0.10 to 1.20 V by 10 mV, |VDS| 0.6 V, W 10 um, 27 C, typical; Cgg with overlaps.
+# Columns: vgs_v, id_a, gm_id_per_v, id_w_a_per_um, gm_gds, ft_ghz, cgg_w_ff_per_um
 import argparse
 import os
 import shutil
@@ -91,7 +83,7 @@ def run_one(dev, l_um, work, models):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="gm/ID tables of the sg13_lv devices")
     ap.add_argument("--out", default="build/gmid")
     a = ap.parse_args(argv)
     models = pdk_models()

@@ -1,19 +1,9 @@
-"""Benchmark (make sizer-bench): the search's evaluations against exhaustive enumeration's.
-
-    python3 -m sizer.bench [CASE.toml ...]
-
-Without arguments: the design case (sizer/design_case.toml) and the GADISI
-study's cases A and C (tests/cases/sizer/gadisi_case_a.toml, _c.toml), run
-from the repository's root.
-
-For each case: the evaluations the search used (MADS, SLSQP, grid phases)
-and its Q, the grid coils enumeration examined (and for how many of them it
-computed Q) and its best Q. For comparison, "Multi-level Approach for
-Integrated Spiral Inductor Optimization" (Nieuwoudt and Massoud), its Table
-2: MADS + SQP used 380 to 495 evaluations where enumeration used 13548 to
-15323481.
-"""
-
+# ==============================================================================
+# bench.py                   Search against exhaustive enumeration
+# ==============================================================================
+# python3 -m sizer.bench [CASE.toml ...] (make sizer-bench); default: the design case and
+# the GADISI study's cases A and C.
+# Reference: "Multi-level Approach for Integrated Spiral Inductor Optimization", Table 2.
 import sys
 
 from .case import InputError, read_case

@@ -1,18 +1,14 @@
-"""Case files (TOML): reading, checking every input, building the Problem.
-
-A bad input raises InputError naming it (table.key); the command line prints
-it on one line and exits with status 2 before anything is written.
-
-Layout of a case file (units in the key names):
-
-    technology = "other.toml"    # or a [technology] table; a file holds one [technology]
-    [target]   inductance_nh, tolerance, guard, frequency_ghz, drive, d_out_max_um, q_cap
-    [search]   sides, turns_min, turns_max, turn_step, width_min_um, width_max_um,
-               d_in_min_um, d_in_max_um, spacing_um, grid_um, heuristics
-    [coil]     sides, turns, width_um, d_in_um    (optional: one coil to analyse)
-    [expect]   figures a test compares with (read by tests only)
-"""
-
+# ==============================================================================
+# case.py                    Case files: reading and input checks
+# ==============================================================================
+# A bad input raises InputError naming table.key; cli.py prints it and exits 2.
+#
+#     technology = "other.toml"    # or a [technology] table
+#     [target]   inductance_nh, tolerance, guard, frequency_ghz, drive, d_out_max_um, q_cap
+#     [search]   sides, turns_min, turns_max, turn_step, width_min_um, width_max_um,
+#                d_in_min_um, d_in_max_um, spacing_um, grid_um, heuristics
+#     [coil]     sides, turns, width_um, d_in_um    (optional: one coil to analyse)
+#     [expect]   figures a test compares with (tests only)
 import math
 import tomllib
 from pathlib import Path

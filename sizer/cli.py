@@ -1,11 +1,8 @@
-"""Command line: python3 -m sizer --case CASE.toml [--out FILE.spice] [--analyse] [--enumerate]
-
-Sizes the case's coil (or, with --analyse, evaluates the case's [coil]),
-prints the evaluations used and the coil, and writes the netlist to --out.
-A bad input is reported on one line of stderr naming it, with exit status 2;
-nothing is written then.
-"""
-
+# ==============================================================================
+# cli.py                     Sizer command line
+# ==============================================================================
+# python3 -m sizer --case CASE.toml [--out FILE.spice] [--analyse] [--enumerate]
+# A bad input: one line on stderr naming it, exit status 2, nothing written.
 import argparse
 import os
 import shlex
@@ -23,7 +20,7 @@ class OneLineParser(argparse.ArgumentParser):
 
 
 def parse(argv):
-    parser = OneLineParser(prog="python3 -m sizer", description=__doc__.splitlines()[0])
+    parser = OneLineParser(prog="python3 -m sizer", description="Size the tank coil and write its netlist.")
     parser.add_argument("--case", required=True, help="case file (TOML)")
     parser.add_argument("--out", help="netlist to write (e.g. ip/vco_coil.spice)")
     parser.add_argument("--analyse", action="store_true", help="evaluate the case's [coil] instead of sizing")

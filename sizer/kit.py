@@ -1,17 +1,9 @@
-"""The kit's inductor rules (IHP SG13G2, TopMetal2 coil).
-
-Sources:
-- "SG13G2 Layout Rules" (IHP, Rev. 0.4), section 5.25 TopMetal2: TM2.a min.
-  width 2.00 um, TM2.b min. space 2.00 um; TM2.bR (5.00 um beside lines wider
-  than 5 um) is not checked within IND regions (its note 1 and section 6.12
-  Inductors, which also defines the IND layers a custom coil carries).
-- The kit's symmetric coil PCells (SG13G2 KLayout PyCell library, inductor2
-  and inductor3): minimum width 2 um, minimum space 2.1 um, integer turns
-  (nr_r), 2 or more for the centre-tapped inductor3, a smallest inner
-  diameter (model.kit_min_inner_diameter), drawn on the 0.01 um grid.
-The stricter of the two sets holds: w >= 2.0 um, s >= 2.1 um.
-"""
-
+# ==============================================================================
+# kit.py                     The kit's inductor rules
+# ==============================================================================
+# Sources: "SG13G2 Layout Rules", 5.25 TopMetal2 (TM2.a, TM2.b; TM2.bR not checked in IND,
+# its note 1 and 6.12 Inductors); the kit's PyCells inductor2 and inductor3 (w >= 2 um,
+# s >= 2.1 um, integer turns, 0.01 um grid). The stricter set holds.
 from dataclasses import dataclass
 
 

@@ -1,26 +1,8 @@
-"""Mesh-adaptive direct search (MADS), numpy only.
-
-The global phase of "Multi-level Approach for Integrated Spiral Inductor
-Optimization" (Nieuwoudt and Massoud, DAC 2005, its section 3.1: MADS from
-deterministically sampled start points, then SQP), after the MADS of its
-reference [1] (Audet and Dennis). Poll directions are the orthogonal
-Householder bases of OrthoMADS (a Halton vector q per mesh level, H =
-|q|^2 I - 2 q q^T, polled as [H, -H]), which makes the run deterministic.
-
-Variables live in the unit box [0, 1]^d. The caller's function returns
-(f, h): objective and constraint violation (h = 0 when feasible). A point is
-better than another when it is less infeasible, or both are feasible and its f
-is lower; so the run first reaches the feasible set, then keeps to it (the
-extreme barrier once feasible).
-
-Mesh size Dm = D0 4^-l and poll size Dp = D0 2^-l at mesh level l: a
-successful iteration coarsens (l - 1, not below 0), a failed poll refines
-(l + 1); the run stops when Dp falls below `min_poll` or the evaluation
-budget is spent. Polling is opportunistic (it stops at the first better
-point) and starts from the last successful direction; a success is followed
-by a speculative step twice as long in the same direction.
-"""
-
+# ==============================================================================
+# mads.py                    Mesh-adaptive direct search, numpy only
+# ==============================================================================
+# Source: "Multi-level Approach for Integrated Spiral Inductor Optimization", section 3.1;
+# OrthoMADS poll bases (Halton vector per mesh level). Search details: doc/sizer.md, 3.
 import numpy as np
 
 PRIMES = (2, 3, 5, 7, 11, 13)

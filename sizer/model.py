@@ -1,27 +1,11 @@
-"""Spiral inductor model: modified Wheeler inductance and the pi-model's Q.
-
-Every function takes SI units (metres, hertz, siemens, farads) and works on
-numpy arrays as well as on scalars, so the same code serves the search and the
-exhaustive enumeration.
-
-Sources, cited by title and equation:
-- "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan,
-  Hershenson, Boyd and Lee, IEEE JSSC 1999): the modified Wheeler expression
-  and its coefficients K1, K2, as the GADISI study restates them (its section
-  2.1, eqs. 1-2; the paper itself was not read here).
-- "Physical Modeling of Spiral Inductors on Silicon" (Yue and Wong, IEEE Trans.
-  Electron Devices 2000): the pi-model elements, its expressions for the series
-  resistance with skin depth, Rs = l / (sigma w delta (1 - exp(-t/delta))),
-  the overlap capacitance Cs = n w^2 eps_ox / t_ox(M1-M2), the oxide
-  capacitance Cox = l w eps_ox / (2 t_ox) and the substrate elements
-  Csi = l w Csub / 2 and Rsi = 2 / (l w Gsub), with Csub and Gsub per area.
-- "GADISI - Genetic Algorithms Applied to the Automatic Design of Integrated
-  Spiral Inductors" (Pereira, Fino, Coito and Ventim-Neves, DoCEIS 2010): its
-  section 2.1 restates the model; its eqs. 1-2 give the inductance and the
-  geometry, its eq. 4 the validity heuristics and its eqs. 6-8 the Q of the
-  pi-model (after Yue and Wong), which is used here.
-"""
-
+# ==============================================================================
+# model.py                   Modified Wheeler L and pi-model Q
+# ==============================================================================
+# SI units; scalars or numpy arrays.
+# Sources: "Simple Accurate Expressions for Planar Spiral Inductances" (Mohan et al.), as
+# restated by the GADISI study, section 2.1, eqs. 1-2; "Physical Modeling of Spiral
+# Inductors on Silicon" (Yue and Wong): Rs, Cs, Cox, Csi, Rsi; "GADISI - Genetic
+# Algorithms Applied to the Automatic Design of Integrated Spiral Inductors", eqs. 4, 6-8.
 import numpy as np
 
 MU0 = 4e-7 * np.pi          # H/m

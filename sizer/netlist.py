@@ -1,21 +1,8 @@
-"""The coil's netlist: ip/vco_coil.spice, a symmetric pi-model for ngspice.
-
-    .subckt vco_coil TP TN CT SUB
-    TP - L/2 - R/2 - CT - R/2 - L/2 - TN, Cs across TP-TN, and per port
-    (TP, TN) Cox to a node, then Rsi || Csi from that node to SUB.
-
-Each series R/2 must be at least max(the value giving Q = q_cap at the design
-frequency, the sizer's R scaled with the metal's temperature coefficient from
-tnom) at every temperature of the specification's range (design review R12: Q
-never above 12 at any temperature). It is written as a plain resistor with
-ngspice's tc1 and tc2, R0 (1 + tc1 (T - tnom) + tc2 (T - tnom)^2): the lowest
-such quadratic that touches the bound at tnom and at the range's hot end (a
-linear program over a 1 C grid). It is not written as an expression of
-`temper`: ngspice turns such a resistor into a behavioural source, which makes
-no thermal noise in .noise, and the coil's series R is the tank's main loss
-(doc/failures.md).
-"""
-
+# ==============================================================================
+# netlist.py                 Coil netlist writer, ip/vco_coil.spice
+# ==============================================================================
+# R/2 as R0 tc1 tc2, not a temper expression: a behavioural resistor makes no noise
+# (doc/sizer.md, 2; doc/failures.md).
 import os
 import tempfile
 

@@ -1,10 +1,6 @@
-"""The sizing problem: technology, target, bounds, and one coil's evaluation.
-
-A coil is (n, w, d_in, sides) with the spacing s fixed by the problem. One
-call of `evaluate` is one model evaluation (inductance, pi-model elements and
-Q); the search counts them through `Evaluator`.
-"""
-
+# ==============================================================================
+# problem.py                 Sizing problem and one coil's evaluation
+# ==============================================================================
 from dataclasses import dataclass, field
 
 import numpy as np

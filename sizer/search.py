@@ -1,27 +1,8 @@
-"""The sizer's search: MADS, then SLSQP, then the best neighbour on the grid.
-
-The flow of "Multi-level Approach for Integrated Spiral Inductor
-Optimization" (Nieuwoudt and Massoud, DAC 2005, section 3.1 and its Figure 3):
-deterministic start points, a MADS global phase over the continuous
-relaxation of (n, w, d_in), then gradient-based refinement (SLSQP, scipy) of
-the relaxed problem, then the kit's grid: turns on the problem's lattice
-(integer for the kit, the study's half turns for its cases) and w, d_in on
-the grid. The side count is categorical: MADS and SLSQP run for each side
-count, and the grid phase takes the side counts in order of relaxed Q.
-
-MADS polls d_in as its place inside the inductance band (BandCoordinates):
-the band L_target (1 -+ tol) is a thin shell in (n, w, d_in), which a poll
-across it mostly misses.
-
-A turn count or side count whose continuous optimum is no better than the
-best grid coil found so far is not taken to the grid: a grid coil can't beat
-the continuous optimum it is a neighbour of. This trusts SLSQP to find the
-continuous optimum; the benchmark's enumeration checks the outcome.
-
-Every coil evaluated by any phase goes through one counting Evaluator, so
-the printed count is the number of model evaluations the whole search used.
-"""
-
+# ==============================================================================
+# search.py                  MADS, SLSQP, then the grid
+# ==============================================================================
+# Source: "Multi-level Approach for Integrated Spiral Inductor Optimization", section 3.1
+# and Figure 3. Search details: doc/sizer.md, 3.
 from dataclasses import dataclass
 
 import numpy as np

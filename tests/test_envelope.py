@@ -1,14 +1,12 @@
-"""Tests of benches/measure/envelope.py on known waveforms.
-
-The waveforms are made here: a 2.4 GHz carrier under a known envelope, on an uneven time grid
-like a simulator's (steps of 10 ps +-40%), so each settling time has a closed form:
-  rising from below:  A(t) = Af (1 - exp(-(t - t0) / tau))       settles at t0 + tau ln 10
-  falling from above: A(t) = Af (1 + 0.3 exp(-(t - tb) / tau))   settles at tb + tau ln 3
-  never settling:     A(t) = Af (1 + 0.2 sin(2 pi t / 50 ns))    (squegging-like AM)
-  no start:           A(t) = 1 mV exp(-t / 1.2 ns)               (the seed decays)
-Each is run through the measurement's functions and through its main(), with the files written
-in the deck's wrdata format, and with TP and TN swapped.
-"""
+# ==============================================================================
+# test_envelope.py           envelope.py on known waveforms
+# ==============================================================================
+# 2.4 GHz carrier, uneven 10 ps +-40% grid, settling in closed form:
+#   rising:         Af (1 - exp(-(t - t0) / tau))      t0 + tau ln 10
+#   falling:        Af (1 + 0.3 exp(-(t - tb) / tau))  tb + tau ln 3
+#   never settling: Af (1 + 0.2 sin(2 pi t / 50 ns))
+#   no start:       1 mV exp(-t / 1.2 ns)
+# Each through the functions and main(), in wrdata format, TP and TN both ways.
 import importlib.util
 import os
 

@@ -1,4 +1,6 @@
-"""Leeson estimate (benches/measure/leeson.py) on a hand-made case in tests/cases/leeson/."""
+# ==============================================================================
+# test_leeson.py             Leeson estimate on tests/cases/leeson
+# ==============================================================================
 import math
 import os
 import shutil

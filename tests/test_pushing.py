@@ -1,5 +1,7 @@
-"""benches/measure/pushing.py on tune figures written for the test (tests/cases/pushing/):
-two supplies, every code rising 10 MHz/V at VTUNE 0 and falling 100 MHz/V at 1.08 V."""
+# ==============================================================================
+# test_pushing.py            pushing.py on tests/cases/pushing
+# ==============================================================================
+# Two supplies; every code +10 MHz/V at VTUNE 0, -100 MHz/V at 1.08 V.
 import os
 import re
 import shutil

@@ -1,10 +1,8 @@
-"""Bad inputs: one line on stderr naming the input, exit status 2, nothing written.
-
-Each case runs the command line's main() with --out to a temporary file (absent, and also
-present with known bytes); the three inputs the issue names also run as a process
-(python3 -m sizer) for the exit status. The real ip/vco_coil.spice must keep its bytes.
-"""
-
+# ==============================================================================
+# test_sizer_inputs.py       Sizer's bad inputs refused
+# ==============================================================================
+# One line on stderr naming the input, exit 2, nothing written (main() and as a process);
+# ip/vco_coil.spice keeps its bytes.
 import hashlib
 import subprocess
 import sys

@@ -1,11 +1,9 @@
-"""The sizer's model against the GADISI study's published coils, and its own consistency.
-
-"GADISI - Genetic Algorithms Applied to the Automatic Design of Integrated Spiral Inductors"
-(Pereira, Fino, Coito and Ventim-Neves), its Table 3 cases A and C at its Table 1 parameters,
-1.5 um spacing, 0.8 GHz: each figure within 3%. Both cases read one technology file
-(tests/cases/sizer/gadisi_table1.toml), which states the one assumed conductor thickness.
-"""
-
+# ==============================================================================
+# test_sizer_model.py        Sizer model against the GADISI study
+# ==============================================================================
+# "GADISI - Genetic Algorithms Applied to the Automatic Design of Integrated Spiral
+# Inductors", Table 3 cases A and C at its Table 1 parameters, 1.5 um, 0.8 GHz: within 3%.
+# One technology file, tests/cases/sizer/gadisi_table1.toml, states the assumed thickness.
 import tomllib
 from pathlib import Path
 

@@ -1,10 +1,8 @@
-"""ip/vco_coil.spice: its header and format, that it matches the design case, and an ngspice
-AC check at -40, 27 and 85 C: 4.0 nH +-2% differential and Q <= 12 at 2.4 GHz, Q <= 12 over
-the whole temperature range, and a .noise check that the series R makes thermal noise.
-
-ngspice must be on PATH: without it the test fails (it does not skip).
-"""
-
+# ==============================================================================
+# test_sizer_netlist.py      ip/vco_coil.spice: format, AC and noise
+# ==============================================================================
+# AC at -40, 27, 85 C: 4.0 nH +-2% differential, Q <= 12; .noise of the series R.
+# ngspice must be on PATH: without it the test fails.
 import re
 import shutil
 import subprocess

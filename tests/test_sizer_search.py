@@ -1,8 +1,7 @@
-"""The search against exhaustive enumeration on a coarse grid: within 2% of its best Q.
-
-Both evaluation counts are printed (python3 -m pytest tests -s shows them).
-"""
-
+# ==============================================================================
+# test_sizer_search.py       Search against enumeration, coarse grid
+# ==============================================================================
+# Within 2% of enumeration's best Q; counts printed with pytest -s.
 import dataclasses
 import tomllib
 from pathlib import Path

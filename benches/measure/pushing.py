@@ -21,7 +21,7 @@ def read_run(folder):
 
 def main(argv):
     if len(argv) != 1:
-        print(__doc__.strip().splitlines()[2].strip(), file=sys.stderr)
+        print("usage: pushing.py FOLDER", file=sys.stderr)
         return 2
     runs = {}
     for deck in sorted(glob.glob(os.path.join(argv[0], "*", "run.sp"))):

@@ -2,7 +2,7 @@
 
 Each failure met while designing rufwakevco: what failed, its cause, its fix.
 
-## Sizer (sizer/)
+## 1. Sizer (sizer/)
 
 1. **MADS alone missed the optimum by far.** After 143 evaluations, MADS reached Q 5.4 of 9.2
    on GADISI case C, and 11.9 of 13.6 on the design octagon. Cause: the +-2.5% inductance
@@ -40,7 +40,7 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
    main() in process, and run the three inputs the issue names as processes too, for the exit
    status. Now under 5 s.
 
-## Blocks and benches (ip/, benches/)
+## 2. Blocks and benches (ip/, benches/)
 
 10. **The tank swung too far, and the varactor's thin oxide reached the kit's limit.** With
     the plan's 1.5 mA tail and a 92 um pair, the tank's differential peak was 0.94 V at code 0,
@@ -78,7 +78,7 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     past 20% at 32 ns, the 80% crossing came before the 20% one. Fix: each edge's second
     crossing is sought after its first.
 
-## Corners and the drawn core (issue 6)
+## 3. Corners and the drawn core
 
 15. **The tuning range had too little room at the corners with the passives against the
     devices.** Run A's circuits were rerun on the schematic at the new corners. At fast_cmax

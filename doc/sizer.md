@@ -15,7 +15,7 @@ A bad input is named on one line of stderr (`sizer: search.spacing_um: 1.5 um is
 kit's minimum inductor spacing 2.1 um`), and the exit status is 2. Nothing is written: the
 netlist goes through a temporary file in the same folder, renamed only on success.
 
-## Model (sizer/model.py)
+## 1. Model (sizer/model.py)
 
 - Inductance: the modified Wheeler formula `L = K1 mu0 n^2 d_avg / (1 + K2 rho)`, from "Simple
   Accurate Expressions for Planar Spiral Inductances" (Mohan et al.), with its
@@ -34,7 +34,7 @@ netlist goes through a temporary file in the same folder, renamed only on succes
 - Validity heuristics: GADISI eq. 4, `0.2 < d_in/d_out < 0.8` and `d_in > 5 w`. They apply
   here as constraints, for the study cases and for the design case.
 
-## Assumptions (each stated once)
+## 2. Assumptions (each stated once)
 
 1. **Conductor length.** `l = n N d_avg tan(pi/N)`: n mean turns, each a regular N-gon whose
    inscribed diameter is d_avg (4 n d_avg for a square). The GADISI excerpt gives no length
@@ -117,7 +117,7 @@ netlist goes through a temporary file in the same folder, renamed only on succes
       suits the cap, and a lower Q when hot, which suits the loop-gain budget.
     - The substrate elements do not change with temperature.
 
-## Search (sizer/search.py, sizer/mads.py)
+## 3. Search (sizer/search.py, sizer/mads.py)
 
 The search follows "Multi-level Approach for Integrated Spiral Inductor Optimization"
 (Nieuwoudt and Massoud), section 3.1 and Figure 3. The side count is categorical: each side
@@ -154,12 +154,12 @@ Enumeration (`search.enumerate_grid`) examines every coil of the lattice and gri
 Q, with the full model, only for the coils whose eq. 1 inductance and d_out are feasible; the
 other coils are infeasible whatever their Q. Its count is the number of grid coils examined.
 
-## Results
+## 4. Results
 
 Every figure below was printed on 2026-12-25 by the command named beside it, at commit 0553f49
 (the sizer's last change).
 
-### Design case
+### 4.1 Design case
 
 The design case, `make coil`, gives this coil:
 
@@ -202,7 +202,7 @@ runs -40, 27 and 85 C, and Q alone at every 15 C from -40 to 85 C and at 63 C).
 A second test runs .noise on the coil alone and checks that each series R/2 carries a share
 of the output noise.
 
-### Study cases at their Table 1 parameters, 1.5 um spacing, 0.8 GHz
+### 4.2 Study cases at their Table 1 parameters, 1.5 um spacing, 0.8 GHz
 
 These are from `python3 -m sizer --case tests/cases/sizer/gadisi_case_a.toml --analyse` and
 `... gadisi_case_c.toml --analyse`.
@@ -212,7 +212,7 @@ These are from `python3 -m sizer --case tests/cases/sizer/gadisi_case_a.toml --a
 | A, square, w 11, d_in 149.5, 4.5 turns | 7.001 | 7.00 | 3.904 | 3.90 | 259.00 |
 | C, octagon, w 34.75, d_in 176.25, 4.5 turns | 7.170 | 7.17 | 9.213 | 9.19 | 499.50 |
 
-### Benchmark
+### 4.3 Benchmark
 
 This is from `make sizer-bench` (`python3 -m sizer.bench`), run on 2026-12-25 at commit 0553f49
 (22 s).
