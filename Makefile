@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings
+.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap
 
 all: setup gmid coil layout extract signoff pending
 
@@ -88,3 +88,13 @@ crossings: extract
 	    > build/records/crossings/$$n.log 2>&1 & pids="$$pids $$!"; \
 	done; wait $$pids
 	set -o pipefail; $(PYTHON) benches/measure/crossings.py build/records/crossings | tee build/records/crossings.txt
+
+# The kit's thick-oxide varicap beside vco_var's thin-oxide PMOS over VTUNE 0 to 1.08 V, tt, 27 C.
+KIT_MODELS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+varicap:
+	mkdir -p build/records/varicap
+	printf '.lib $(KIT_MODELS)/models/cornerMOShv.lib mos_tt\n.lib $(KIT_MODELS)/models/cornerMOSlv.lib mos_tt\n' \
+	  > build/records/varicap/kit.lib
+	printf 'osdi $(KIT_MODELS)/osdi/psp103.osdi\nosdi $(KIT_MODELS)/osdi/mosvar.osdi\n' > build/records/varicap/.spiceinit
+	set -o pipefail; cd build/records/varicap && ngspice -b $(CURDIR)/benches/kit_varicap.sp 2>&1 \
+	  | grep "^vtune" | tee ../varicap.txt
