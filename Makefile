@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap
+.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow
 
 all: setup gmid coil layout extract signoff pending
 
@@ -98,3 +98,8 @@ varicap:
 	printf 'osdi $(KIT_MODELS)/osdi/psp103.osdi\nosdi $(KIT_MODELS)/osdi/mosvar.osdi\n' > build/records/varicap/.spiceinit
 	set -o pipefail; cd build/records/varicap && ngspice -b $(CURDIR)/benches/kit_varicap.sp 2>&1 \
 	  | grep "^vtune" | tee ../varicap.txt
+
+# vco_ctrl through the stock OpenROAD flow into build/flow, then its layout plot for doc/img.
+flow:
+	bash flow/run.sh
+	$(PYTHON_EXE) flow/layout_png.py
