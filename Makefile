@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow
+.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow rtl
 
 all: setup gmid coil layout extract signoff pending
 
@@ -48,13 +48,21 @@ signoff:
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "signoff: $$c ended '$$last'"; fail=1;; esac; \
 	done; exit $$fail
 
+# vco_ctrl for d_cosim: the system bench's controller (benches/system.sp).
+rtl: build/rtl/vco_ctrl.vvp
+
+build/rtl/vco_ctrl.vvp: rtl/vco_ctrl.sv benches/logic/vco_ctrl_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ -s vco_ctrl_cosim benches/logic/vco_ctrl_cosim.sv rtl/vco_ctrl.sv
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 pending:
-	@echo "== signoff/pending: what is not met yet =="; cat signoff/pending
+	@echo "== signoff/pending: what is not met yet =="; \
+	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: nothing is pending)"; fi
 
-test: setup gmid coil layout extract signoff pending pytest
+test: setup gmid coil layout extract rtl signoff pending pytest
 
 clean:
 	rm -rf build

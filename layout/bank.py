@@ -32,7 +32,7 @@ kit.need("pmos", **INV_P)
 # A count leaves a slot's MIM out; its plate, strap and bridges stay.
 ROWS = 7                           # one switched unit a row
 COLS = 3                           # col 3: dummies
-ROW_BITS = [0, 1, 0, 2, 0, 1, 0]   # bit of each row's unit, 2 = B2: each bit centred on row 3
+ROW_BITS = [0, 1, 0, 2, 0, 1, 0]   # bit of each row's unit, index of BIT_NAMES: each bit centred on row 3
 BIT_NAMES = ["B2", "B1", "B0"]
 TURNED = {2, 5, 6}                 # switch strips swapped: MP/MN junctions balance within a bit
 FINE_SLOTS = [(2, 1), (4, 1)]      # 2 x 2 fine MIMs each

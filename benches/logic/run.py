@@ -1,0 +1,225 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run.py                     Command bench "logic": vco_ctrl and the model
+# ==============================================================================
+# run.py [OUT]: works in OUT ($SIGNOFF_DIR by default), prints name = number figures, and
+# exits 1 when a tool, file or simulation fails. A broken rule is a figure, not an exit.
+import math
+import os
+import random
+import re
+import shutil
+import subprocess
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+sys.path.insert(0, HERE)
+import check  # noqa: E402
+
+T = check.T
+DIRECTED = os.path.join(ROOT, "tests", "cases", "logic", "directed.txt")
+SEED = 20261225
+RANDOM_OPS = 60
+FINAL_S = 100e-9  # final value: mean envelope over the last 100 ns of model_final.sp's 800 ns
+LISTED = 20  # failures printed in full, per run
+NAMES = ("rst_n", "en_req", "band_wr", "band")
+EDGE_GAP = 0.15  # inputs move at least 0.15 T (4.7 ns) from a rising edge
+
+
+class BenchError(Exception):
+    pass
+
+
+def run(cmd, cwd, log):
+    try:
+        with open(log, "w") as f:
+            p = subprocess.run(cmd, cwd=cwd, stdout=f, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise BenchError(f"missing tool {cmd[0]}")
+    text = open(log, errors="replace").read()
+    bad = re.search(r"^.*(error|unable to open|mismatched XSPICE).*$", text, re.M | re.I)
+    if p.returncode != 0 or bad:
+        why = bad.group(0).strip() if bad else f"exit status {p.returncode}"
+        raise BenchError(f"{' '.join(cmd)}: {why} (see {log})")
+    return text
+
+
+# ------------------------------------------------------------------ stimulus
+def read_ops(path):
+    """[(time in cycles, {input: value})] and the end time, from a stimulus list."""
+    if not os.path.exists(path):
+        raise BenchError(f"missing {path}")
+    ops, end = [], None
+    for n, line in enumerate(open(path), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        words = line.split()
+        try:
+            t = float(words[0])
+        except ValueError:
+            raise BenchError(f"{path}:{n}: no time in {line!r}")
+        if words[1:] == ["end"]:
+            end = t
+            continue
+        change = {}
+        for w in words[1:]:
+            m = re.fullmatch(r"(\w+)=(\d)", w)
+            if not m or m.group(1) not in NAMES or int(m.group(2)) > (7 if m.group(1) == "band" else 1):
+                raise BenchError(f"{path}:{n}: cannot read {w!r}")
+            change[m.group(1)] = int(m.group(2))
+        if not change:
+            raise BenchError(f"{path}:{n}: nothing to set")
+        ops.append((t, change))
+    if end is None or not ops:
+        raise BenchError(f"{path}: no operations or no end line")
+    return ops, end
+
+
+def random_ops(seed, count):
+    """count random operations: en_req toggles, band writes, bus moves without band_wr,
+    resets; each at a random place inside a cycle, after 1 to 4 or 10 to 16 cycles."""
+    rng = random.Random(seed)
+    ops = [(0.0, {"rst_n": 0, "en_req": 0, "band_wr": 0, "band": 0}), (2.3, {"rst_n": 1})]
+    t, req, band, wr = 2.3, 0, 0, 0
+    for _ in range(count):
+        gap = rng.randint(1, 4) if rng.random() < 0.7 else rng.randint(10, 16)
+        t = math.floor(t) + gap + rng.uniform(EDGE_GAP, 1 - EDGE_GAP)
+        kind = rng.choices(("request", "write", "bus", "reset"), (0.4, 0.25, 0.25, 0.1))[0]
+        change = {"band_wr": 0} if wr else {}
+        wr = 0
+        if kind == "request":
+            req = 1 - req
+            change["en_req"] = req
+        elif kind == "write":
+            band, wr = rng.randrange(8), 1
+            change.update(band_wr=1, band=band)
+        elif kind == "bus":
+            band = rng.choice([c for c in range(8) if c != band])
+            change["band"] = band
+        else:
+            change["rst_n"] = 0
+            ops.append((t, change))
+            t = math.floor(t) + rng.randint(0, 2) + rng.uniform(EDGE_GAP, 1 - EDGE_GAP)
+            t = t if t > ops[-1][0] + 0.1 else t + 1
+            change = {"rst_n": 1}
+        ops.append((t, change))
+    return ops, math.floor(t) + 16
+
+
+def render(ops, end, source, path):
+    """A d_source file: the clock (rising at k T) and the inputs, one line a change."""
+    state = {"clk": 0, "rst_n": 1, "en_req": 0, "band_wr": 0, "band": 0}
+    events = [(k * T, {"clk": 1}) for k in range(1, int(end) + 1)]
+    events += [((k + 0.5) * T, {"clk": 0}) for k in range(1, int(end))]
+    last = -1.0
+    for t, change in ops:
+        phase = t - math.floor(t)
+        if t <= last or t >= end or (t > 0 and not EDGE_GAP <= phase <= 1 - EDGE_GAP):
+            raise BenchError(f"{source}: time {t} is out of order, past the end or within "
+                             f"{EDGE_GAP} of a clock edge")
+        last = t
+        events.append((t * T, change))
+    events.sort(key=lambda e: e[0])
+    lines = [f"* generated by benches/logic/run.py from {source}",
+             "* time        clk rst_n en_req band_wr band2 band1 band0"]
+    rows = {}
+    for t, change in events:
+        state.update(change)
+        b = state["band"]
+        bits = (state["clk"], state["rst_n"], state["en_req"], state["band_wr"],
+                b >> 2 & 1, b >> 1 & 1, b & 1)
+        rows[round(t * 1e15)] = f"{t:.12e}  " + "  ".join(f"{v}s" for v in bits)
+    lines += [rows[k] for k in sorted(rows)]
+    with open(path, "w") as f:
+        f.write("\n".join(lines) + "\n")
+    return end * T
+
+
+# ------------------------------------------------------------------ runs
+def simulate(out, name, ops, end, source):
+    tstop = render(ops, end, source, os.path.join(out, "stim.txt"))
+    shutil.copy(os.path.join(out, "stim.txt"), os.path.join(out, f"{name}.stim.txt"))
+    with open(os.path.join(out, "run.inc"), "w") as f:
+        f.write(f"* generated by benches/logic/run.py for the {name} run\n"
+                f".csparam tstop={tstop:.6e}\n")
+    for f in ("cosim.vcd", "vd.txt"):
+        if os.path.exists(os.path.join(out, f)):
+            os.remove(os.path.join(out, f))
+    run(["ngspice", "-b", "model_bench.sp"], out, os.path.join(out, f"{name}.log"))
+    vcd, vd = os.path.join(out, f"{name}.vcd"), os.path.join(out, f"{name}_vd.txt")
+    for src, dst in (("cosim.vcd", vcd), ("vd.txt", vd)):
+        if not os.path.exists(os.path.join(out, src)):
+            raise BenchError(f"the {name} run wrote no {src}")
+        os.replace(os.path.join(out, src), dst)
+    return vcd, vd
+
+
+def main(argv):
+    out = os.path.abspath(argv[0] if argv else os.environ.get("SIGNOFF_DIR", ""))
+    if not out or not os.path.isdir(out):
+        print("logic FAILED: no run folder (SIGNOFF_DIR)")
+        return 1
+    figs, failed = {}, []
+    try:
+        rtl = os.path.join(ROOT, "rtl", "vco_ctrl.sv")
+        va = os.path.join(ROOT, "model", "rufwakevco.va")
+        for f in (rtl, va):
+            if not os.path.exists(f):
+                raise BenchError(f"missing {f}")
+        run(["iverilog", "-g2012", "-o", "vco_ctrl.vvp", "-s", "vco_ctrl_cosim",
+             os.path.join(HERE, "vco_ctrl_cosim.sv"), rtl], out, os.path.join(out, "iverilog.log"))
+        run(["iverilog", "-g2012", "-o", "reset_tb.vvp", "-s", "vco_ctrl_reset_tb",
+             os.path.join(HERE, "vco_ctrl_reset_tb.sv"), rtl], out,
+            os.path.join(out, "iverilog_reset.log"))
+        run(["openvaf", va, "-o", "rufwakevco.osdi"], out, os.path.join(out, "openvaf.log"))
+        for deck in ("model_bench.sp", "model_final.sp"):
+            shutil.copy(os.path.join(HERE, deck), out)
+
+        # reset test, Icarus alone
+        text = run(["vvp", "-n", "reset_tb.vvp"], out, os.path.join(out, "reset.log"))
+        got = dict(re.findall(r"^(\w+) = (\d+)$", text, re.M))
+        for k in ("unknown_outputs", "reset_cycles", "reset_en_rises", "reset_ready_rises"):
+            if k not in got:
+                raise BenchError(f"the reset test printed no {k} (see reset.log)")
+            figs[k] = int(got[k])
+
+        # the model's final envelope at each code
+        run(["ngspice", "-b", "model_final.sp"], out, os.path.join(out, "final.log"))
+        finals = {}
+        for c in range(8):
+            finals[c], drift = check.final_value(os.path.join(out, f"final_code{c}.txt"), FINAL_S)
+            figs[f"final_c{c}_mv"] = finals[c] * 1e3
+            figs[f"final_drift_c{c}_pct"] = drift
+
+        # directed, then directed-random
+        runs = (("directed", *read_ops(DIRECTED), os.path.relpath(DIRECTED, ROOT)),
+                ("random", *random_ops(SEED, RANDOM_OPS), f"seed {SEED}, {RANDOM_OPS} operations"))
+        for name, ops, end, source in runs:
+            vcd, vd = simulate(out, name, ops, end, source)
+            score, more = check.judge(vcd, vd, finals)
+            figs[f"checks_{name}"] = score.checks
+            figs[f"failures_{name}"] = len(score.failures)
+            for k, v in more.items():
+                figs[f"{k}_{name}"] = v
+            failed += [f"({name}) {f}" for f in score.failures[:LISTED]]
+            if len(score.failures) > LISTED:
+                failed.append(f"({name}) and {len(score.failures) - LISTED} more")
+        figs["random_ops"] = RANDOM_OPS
+        figs["checks"] = figs["checks_directed"] + figs["checks_random"]
+        figs["failures"] = figs["failures_directed"] + figs["failures_random"]
+    except (BenchError, check.CheckError) as e:
+        for k, v in figs.items():
+            print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+        print(f"logic FAILED: {e}")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}" if isinstance(v, float) else f"{k} = {v}")
+    for f in failed:
+        print(f"logic rule broken {f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,76 @@
+rufwakevco system: vco_ctrl wakes the macro through d_cosim
+*==============================================================================
+* system.sp                 Controller and macro, one wake-up
+*==============================================================================
+.include $ROOT/ip/rufwakevco.spice
+
+*------------------------------------------------------------------- parameters
+.param tclk=31.25n gn=158n f0=2.35e9 tsn=1n
+.param b2v=1 b1v=0 b0v=1                                               ; band 5 (101)
+
+*------------------------------------------------------------------- supply, reference
+VDD    vdd   0     {vdd}
+IREF   vdd   ibias 50u                                                  ; settled before EN rises
+
+*------------------------------------------------------------------- controller inputs
+VCLK   clka  0     pulse(0 {vdd} 10n 100p 100p {tclk/2-100p} {tclk})   ; 32 MHz, edges from 10 ns
+VRST   rsta  0     pwl(0 0 5n 0 5.1n {vdd})                             ; reset released mid-cycle
+VREQ   reqa  0     pwl(0 0 5n 0 5.1n {vdd})
+VWR    wra   0     pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)          ; one write, edge at 10 ns
+VBD2   bd2a  0     {vdd*b2v}
+VBD1   bd1a  0     {vdd*b1v}
+VBD0   bd0a  0     {vdd*b0v}
+AADC   [clka rsta reqa wra bd2a bd1a bd0a] [clk_d rst_d req_d wr_d bd2_d bd1_d bd0_d] adc
+.model adc adc_bridge in_low={vdd/2} in_high={vdd/2}
+
+*------------------------------------------------------------------- controller
+ACTRL  [clk_d rst_d req_d wr_d bd2_d bd1_d bd0_d] [en_d b2_d b1_d b0_d ready_d] ctrl
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/vco_ctrl.vvp"]
+AIEN   en_d  enb_d dinv
+AIB2   b2_d  b2b_d dinv
+AIB1   b1_d  b1b_d dinv
+AIB0   b0_d  b0b_d dinv
+.model dinv d_inverter rise_delay=1p fall_delay=1p
+ADAC   [enb_d b2b_d b1b_d b0b_d ready_d] [enb b2b b1b b0b ready] dac
+.model dac dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+*------------------------------------------------------------------- drivers
+XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standard-cell edge
+XDB2   b2    b2b   vdd   0     sg13g2_inv_1
+XDB1   b1    b1b   vdd   0     sg13g2_inv_1
+XDB0   b0    b0b   vdd   0     sg13g2_inv_1
+VVT    vtsrc 0     0.54
+RLF    vtsrc vtune 10k                                                  ; loop filter output
+CLF    vtune 0     10p
+
+*------------------------------------------------------------------- macro, load
+XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+CLP    outp  0     200f                                                 ; mixer LO port
+CLN    outn  0     200f
+
+*------------------------------------------------------------------- tank seed
+VRI    ri    0     dc 0 trrandom(2 {tsn} 0 1 0)
+VRQ    rq    0     dc 0 trrandom(2 {tsn} 0 1 0)
+BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.283185307*{f0}*time))
+
+* d_cosim runs its Verilog once per ngspice process, so no .noise run can size the seed
+* here: gn is 5 pA/rtHz over 1 ns steps, within startup.sp's 4.0 to 6.6 pA/rtHz (run B).
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save xdut.tp xdut.tn en b2 b1 b0 ready clka rsta
+tran 10p 420n 0 10p
+let tp = v(xdut.tp)
+let tn = v(xdut.tn)
+let en = v(en)
+let b2 = v(b2)
+let b1 = v(b1)
+let b0 = v(b0)
+let ready = v(ready)
+let clk = v(clka)
+let rst = v(rsta)
+wrdata system.txt tp tn en b2 b1 b0 ready clk rst
+.endc
+.end

@@ -137,3 +137,17 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     then equal to the unmerged netlist's to seven digits (1.769788 pF, a scratch AC deck at
     tt). The tune bench at tt printed the same figures, in 285 s against 860 s. The merged
     fingers of a device share one mismatch draw, as the schematic's device does.
+
+## 4. Model, controller and flow
+
+24. **The stock flow stopped at its power grid on vco_ctrl.** At a core utilisation of 30%
+    the flow stopped with PDN-0185, "Insufficient width (52.92 um) to add straps on layer
+    TopMetal2". Cause: the platform's stock grid places TopMetal rings and straps at a 13.6
+    um offset, which needs a wider core than a block of 938 um^2 fills at 30%. Fix: a core
+    utilisation of 25% (flow/config.mk), a core about 58.8 um wide.
+
+25. **The system bench wrote no waveform.** wrdata stopped with "Option 'singlescale' not
+    possible: vectors tp and clk have different lengths". Cause: the controller's digital
+    clock node was named clk, the name of the analog vector that `let clk = v(clka)` made.
+    Fix: the digital nodes of benches/system.sp carry a _d suffix; with it, wrdata wrote
+    every column at tt.
