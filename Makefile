@@ -6,9 +6,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow rtl
+.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow rtl tuning-curves
 
-all: setup gmid coil layout extract signoff pending
+all: setup gmid coil layout extract rtl signoff pending
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -106,6 +106,12 @@ varicap:
 	printf 'osdi $(KIT_MODELS)/osdi/psp103.osdi\nosdi $(KIT_MODELS)/osdi/mosvar.osdi\n' > build/records/varicap/.spiceinit
 	set -o pipefail; cd build/records/varicap && ngspice -b $(CURDIR)/benches/kit_varicap.sp 2>&1 \
 	  | grep "^vtune" | tee ../varicap.txt
+
+# The model's tuning curves, 8 codes x 13 VTUNE points, from the last signoff run's tt fit.
+MODEL_RUN = build/signoff/rufwakevco/spec/model/tt
+tuning-curves:
+	mkdir -p build/records/curves
+	$(PYTHON) benches/model/curves.py $(MODEL_RUN) build/records/curves
 
 # vco_ctrl through the stock OpenROAD flow into build/flow, then its layout plot for doc/img.
 flow:

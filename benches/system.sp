@@ -13,10 +13,10 @@ VDD    vdd   0     {vdd}
 IREF   vdd   ibias 50u                                                  ; settled before EN rises
 
 *------------------------------------------------------------------- controller inputs
-VCLK   clka  0     pulse(0 {vdd} 10n 100p 100p {tclk/2-100p} {tclk})   ; 32 MHz, edges from 10 ns
-VRST   rsta  0     pwl(0 0 5n 0 5.1n {vdd})                             ; reset released mid-cycle
-VREQ   reqa  0     pwl(0 0 5n 0 5.1n {vdd})
-VWR    wra   0     pwl(0 0 5n 0 5.1n {vdd} 25n {vdd} 25.1n 0)          ; one write, edge at 10 ns
+VCLK   clka  0     pulse(0 {vdd} 2n 100p 100p {tclk/2-100p} {tclk})    ; 32 MHz, edges from 2 ns
+VRST   rsta  0     pwl(0 0 1n 0 1.1n {vdd})                             ; released before the first edge
+VREQ   reqa  0     pwl(0 0 1n 0 1.1n {vdd})
+VWR    wra   0     pwl(0 0 1n 0 1.1n {vdd} 17n {vdd} 17.1n 0)          ; one write, edge at 2 ns
 VBD2   bd2a  0     {vdd*b2v}
 VBD1   bd1a  0     {vdd*b1v}
 VBD0   bd0a  0     {vdd*b0v}
@@ -39,7 +39,7 @@ XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standa
 XDB2   b2    b2b   vdd   0     sg13g2_inv_1
 XDB1   b1    b1b   vdd   0     sg13g2_inv_1
 XDB0   b0    b0b   vdd   0     sg13g2_inv_1
-VVT    vtsrc 0     0.54
+VVT    vtsrc 0     0.81
 RLF    vtsrc vtune 10k                                                  ; loop filter output
 CLF    vtune 0     10p
 
@@ -61,7 +61,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save xdut.tp xdut.tn en b2 b1 b0 ready clka rsta
-tran 10p 420n 0 10p
+tran 10p 405n 0 10p
 let tp = v(xdut.tp)
 let tn = v(xdut.tn)
 let en = v(en)

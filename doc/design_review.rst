@@ -20,6 +20,11 @@ Each figure names the run that made it.
   unbuilt item. ``signoff/vco_core.toml`` ended SIGNOFF PASS in 47 s. Every row ran on the
   extracted vco_core at the five locked corners. The coil, one-shot and buffer are
   schematics.
+- **Run C**: ``.ci/run`` on a clean clone of commit 1989cae, 2026-12-25. It took 1955 s on 8
+  cores, over the 30 minutes of the budget (section 6). Both configurations ended SIGNOFF
+  PASS: ``signoff/rufwakevco.toml`` in 1931 s with the model, logic, flow and system benches
+  and the three planted faults of the macro, ``signoff/vco_core.toml`` in 94 s. Every figure
+  of the circuits in the README's tables equalled run B's.
 - **Run X**: ``make crossings`` on the circuits and benches of commit 5312221, extracted
   core. It covered run A's six corner crossings (section 5).
 - **Scratch**: ``signoff sim`` runs while designing, on the working tree named in each row.
@@ -93,9 +98,13 @@ What kind models leaves to the project (kit-notes) was read off run B's folders:
        rerun
    * - R8
      - the model's 0.5% was spent before its systematic terms
-     - model bench
-     - issue 7
-     - open: not built (signoff/pending, rufwakevco:spec:model)
+     - model bench (benches/model/run.py): the model's parameters from block simulations of
+       the same netlists; model and extracted transistors at tt, VTUNE 0.54 V, codes 3 and
+       4, with each term's pull printed
+     - the coil's series R and the pair's harmonics are terms of model/rufwakevco.va's
+       equations, not fitted into the capacitance
+     - run C: model error 0.055% (limit 0.5%); pull of the series R -0.300 and -0.308%,
+       of the harmonics -0.147 and -0.146%
    * - R9
      - the start-up budget did not add up
      - startup.sp prints t_settle beside BOOST's fall
@@ -142,8 +151,10 @@ What kind models leaves to the project (kit-notes) was read off run B's folders:
      - run B: rows startup_reenable and startup_short_low met at five corners
    * - 3
      - the rule for b lets the band follow the bus during sleep
-     - vco_ctrl and its bench (issue 7)
-     - open: signoff/pending, vco_ctrl_band_write
+     - rtl/vco_ctrl.sv loads b only at an edge with band_wr high; the logic bench's directed
+       sequence (tests/cases/logic/directed.txt) moves band without band_wr with en low and
+       with en high; fault vco_ctrl_band_without_wr (tests/faults/)
+     - run C: logic_bench 0 failures in 1765 checks; under the fault 20 failures, caught
 
 4. Review of run A (F1 to F6) and of the work orders (D1 to D5)
 ===============================================================
@@ -199,8 +210,11 @@ What kind models leaves to the project (kit-notes) was read off run B's folders:
      - run B: caught at every corner
    * - D3
      - a model fault that spec:model cannot catch
-     - issue 7
-     - open: signoff/pending, fault_circuit_model
+     - fault bank_b2_on_b1 (tests/faults/): B2's four units wired to B1 and its complement,
+       applied to a copy and extracted again; row model_overlap (model.overlap_min_mhz at
+       least 0, tt)
+     - run C: caught, model_overlap -126.3 MHz; spec:model under the fault 0.196%, met, as
+       the finding says: the model follows the slipped netlist
    * - D4
      - whole fixed units cannot trim the coverage window
      - 3 fine units of 10 fF differential in vco_bank and layout/bank.py (N_FINE)
@@ -284,46 +298,70 @@ cells were not rerun.
 6. CI budget
 ============
 
-The table gives CPU time by bench in run B, from each run's deck and log times. The start-up
-run at slow took 192 s on the merged extraction. The first clean-clone run, of commit
-c146156 (one PSP instance a finger), took 480 s for it and 2732 s for the whole
-configuration (doc/failures.md, 22 and 23).
+The table gives CPU time by bench in runs B and C, from each run's deck and log times. Run C
+ran the start-up, re-enable and tune decks on the same circuits as run B, and each took about
+1.7 times as long a run. A scratch run of the start-up bench at tt on run C's circuits, later
+the same day on the same 8 cores, took 186 s a run (9 runs), as in run B, so the machine ran
+slower during run C. signoff queues the project rows after the locked ones, so in run C the
+five re-enable runs and the five system runs, the longest of the project's, started last and
+made the tail. The project rows now list the longest runs first (doc/failures.md, 26). Three
+trials gave no lasting saving: a 20 ps step (the step is set by the error estimate, and the
+run took as long), KLU (8% faster, and .noise fails under it), and the extracted netlist
+without its coupling capacitors (60 ns of start-up at tt, scratch: 14.8 s against 14.0 s,
+more steps rejected).
 
 .. list-table::
    :header-rows: 1
 
-   * - configuration
+   * - bench
      - runs
-     - CPU
-     - runs x minutes / 8
-     - wall time, run B
-   * - rufwakevco: startup (5 corners, 8 samples at tt, 4 at slow)
+     - CPU, run B
+     - CPU, run C
+   * - startup (5 corners, 8 samples at tt, 4 at slow)
      - 17
      - 3556 s
-     - 7.4 min
-     -
-   * - rufwakevco: startup_reenable
+     - 5964 s
+   * - startup_reenable
      - 5
      - 1427 s
-     - 3.0 min
-     -
-   * - rufwakevco: tune
+     - 2343 s
+   * - tune
      - 5
      - 1156 s
-     - 2.4 min
-     -
-   * - rufwakevco: oxide, noise, buffer, loopgain, power, powerdown
-     - 36
-     - 826 s
-     - 1.7 min
-     -
-   * - rufwakevco, whole
-     - 63
-     - 6965 s
-     - 14.5 min
-     - 1075 s
-   * - vco_core (DRC, LVS, extraction, core_loopgain, fault)
+     - 2031 s
+   * - system
      - 5
      -
+     - 1786 s
+   * - oxide, noise, buffer
      -
-     - 47 s
+     -
+     - 1236 s
+   * - loopgain, power, powerdown, logic
+     -
+     -
+     - 209 s
+   * - oxide, noise, buffer, loopgain, power, powerdown (run B)
+     - 36
+     - 826 s
+     -
+   * - model (three simulators at once), flow (two threads)
+     - 2
+     -
+     - 246 s
+   * - rufwakevco, whole
+     -
+     - 6965 s
+     - 13,815 s
+   * - wall time of rufwakevco
+     -
+     - 1075 s
+     - 1931 s
+   * - wall time of .ci/run
+     -
+     - 1094 s
+     - 1955 s
+
+The start-up run at slow took 192 s on the merged extraction in run B. The first clean-clone
+run, of commit c146156 (one PSP instance a finger), took 480 s for it and 2732 s for the whole
+configuration (doc/failures.md, 22 and 23).

@@ -2,7 +2,8 @@
 # ==============================================================================
 # plots.py                   Datasheet plots from a signoff run
 # ==============================================================================
-# plots.py [RUN]: RUN defaults to build/signoff/rufwakevco; writes doc/img/*.png.
+# plots.py [RUN [CURVES]]: RUN defaults to build/signoff/rufwakevco, CURVES to make
+# tuning-curves' build/records/curves/curves.csv; writes doc/img/*.png.
 import os
 import re
 import sys
@@ -49,6 +50,20 @@ def tuning(run, out):
     finish(fig, ax, "bank code (B2 B1 B0)", "frequency (GHz), VTUNE 0 to 1.08 V", "upper right", out)
 
 
+def curves(run, csv, out):
+    d = np.genfromtxt(csv, delimiter=",", names=True, skip_header=1)  # line 1: generated-by
+    tt = figures(os.path.join(run, "spec", "tune", "tt", "run.log"))
+    fig, ax = plt.subplots(figsize=(6.4, 3.6), dpi=100)
+    for code in range(8):
+        m = d["code"] == code
+        ax.plot(d["vtune_v"][m], d["f_ghz"][m], color=plt.cm.viridis(code / 7), lw=1.2,
+                label=f"code {code}")
+        ax.plot([0, 1.08], [tt[f"lo_ghz_code{code}"], tt[f"hi_ghz_code{code}"]], "o",
+                color=plt.cm.viridis(code / 7), ms=4, mfc="none")
+    ax.axhspan(2.35, 2.45, color="0.85", zorder=0)
+    finish(fig, ax, "VTUNE (V)", "frequency (GHz)", "upper left", out)
+
+
 def startup(run, out):
     d = envelope.read_wrdata(os.path.join(run, "spec", "startup", "tt", "startup_code7.txt"))
     t, vd = d["time"], d["tp"] - d["tn"]
@@ -64,11 +79,13 @@ def startup(run, out):
 
 def main(argv):
     run = argv[0] if argv else os.path.join(ROOT, "build", "signoff", "rufwakevco")
+    csv = argv[1] if len(argv) > 1 else os.path.join(ROOT, "build", "records", "curves", "curves.csv")
     img = os.path.join(ROOT, "doc", "img")
     os.makedirs(img, exist_ok=True)
     tuning(run, os.path.join(img, "tuning.png"))
     startup(run, os.path.join(img, "startup.png"))
-    print(f"wrote {img}/tuning.png and {img}/startup.png from {run}")
+    curves(run, csv, os.path.join(img, "tuning_curves.png"))
+    print(f"wrote {img}/tuning.png, startup.png and tuning_curves.png from {run} and {csv}")
     return 0
 
 

@@ -3,7 +3,7 @@
 # check.py                   vco_ctrl's rules on a co-simulated run
 # ==============================================================================
 # Imported by run.py. Reads the controller's pins (ngspice eprvcd) and OUTP - OUTN (wrdata),
-# and holds every edge and every output change to the rules of issue 7, part 3.
+# and holds every edge and every output change to vco_ctrl's rules (doc/datasheet.md, 3.2).
 import os
 import re
 import sys

@@ -22,7 +22,8 @@ FINAL_NS = 20.0  # the final value: the envelope's mean over the run's last 20 n
 MIN_PERIODS = 20
 
 # Code 5's range at VTUNE 0 and 1.08 V, GHz: run B's tune bench, extracted core (README,
-# Results). At 0.54 V the tank must oscillate inside it.
+# Results). At 0.81 V the tank must oscillate inside it (at 0.54 V, run C's fast_cmax came
+# within 1 MHz of the low end).
 RANGE_GHZ = {
     "tt": (2.28950, 2.39706),
     "slow": (2.24130, 2.35327),

@@ -62,7 +62,7 @@ The ranges are those over which the figures of section 5 hold.
 | VSS | ground | 0 V | also the substrate |
 | EN | input, CMOS | 0 / VDD | high: run. Low: power-down, every current path cut by stacked footers. A low of 31 ns or more re-arms the one-shot; vco_ctrl keeps EN low for at least 2 cycles (62.5 ns). The benches drive it through a kit inverter (sg13g2_inv_1) |
 | B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, and each step is about 30 to 45 MHz lower. Each bank unit switched in also adds one 50 uA unit to the tail. The benches drive each bit through a kit inverter |
-| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE, 59 to 147 MHz/V over codes and corners (section 6). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
+| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE: a mean gain of 59 to 147 MHz/V over a code's range, locally up to about 320 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
 | IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD; settled no later than EN rises. While EN is low the macro sinks it to VSS and holds every bias node at 0 V, with IBIAS on or off |
 | OUTP, OUTN | output | DC about 0.4 to 0.73 V | LO outputs into the mixer's port, 200 fF per side |
 
@@ -108,13 +108,129 @@ corner at 85 C) and fast and cold (the fast corner at -40 C) are run as project 
 
 ## 5. Performance
 
-RESULTS_PLACEHOLDER
+The following table gives the specification's rows at the five corners (run C, extracted
+layout; the figures of run B on the same circuits were equal). Each figure is the worse of
+the bench's cases, as the row's text says; an empty cell is a corner where the
+specification does not judge the row.
+
+| row | limit | tt | slow | fast | slow_cmin | fast_cmax |
+|---|---|---|---|---|---|---|
+| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V (GHz) | <= 2.35 | 2.229 | 2.179 | 2.274 | 2.305 | 2.158 |
+| coverage_high: highest frequency (GHz) | >= 2.45 | 2.602 | 2.567 | 2.599 | 2.685 | 2.495 |
+| coverage_overlap: least overlap of adjacent codes (MHz) | >= 0 | 70.0 | 72.9 | 43.1 | 92.0 | 33.3 |
+| startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 25.5 | 48.0 | 20.8 | 41.9 | 24.3 |
+| buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 877 | 706 | 836 | 819 | 790 |
+| power: after the one-shot, higher end code (mW) | <= 7.2 | 3.60 | | | | |
+| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.0035 | 0.00007 | 0.212 | 0.00007 | 0.212 |
+| phase_noise (stretch): Leeson ESTIMATE, mid-tune (dBc/Hz) | <= -110 | -118.6 | -117.7 | -117.6 | -118.3 | -117.5 |
+| startup_fast (stretch) (ns) | <= 150 | 25.5 | | | | |
+
+The rows of the model, the logic and the flow are judged once: the model's error is 0.055% at
+tt (limit 0.5%, section 11); the logic bench finds 0 failures in 1765 checks and the reset
+test 0 cycles with an unknown output (section 12); and the flow routes vco_ctrl with no
+violation and a worst slack of 0.308 ns at slow and 0.120 ns at fast (section 12), all in
+run C.
+
+Mismatch is simulated with the kit's fixed-seed samples. Over 8 samples at tt the start-up
+time was 23.9 to 25.7 ns, and over 4 samples at slow 46.8 to 49.2 ns; over 8 samples at fast
+and cold the varactor's oxide reached at most 1.625 V against its 1.65 V (run C).
+
+The project's own rows hold the design reviews' findings (doc/design_review.rst). The
+following table gives them at the five corners (run C, extracted layout). Slow and hot is the
+slow corner at 85 C; fast and cold is the fast corner at -40 C.
+
+| row | limit | tt | slow | fast | slow_cmin | fast_cmax | other |
+|---|---|---|---|---|---|---|---|
+| loop_gain, least of 9 points (R12, F2) | >= 2.5 | 3.21 | 3.02 | 2.95 | 3.35 | 2.73 | slow and hot: 2.595 |
+| oxide_varactor_tuned, 16 settled points (V) | <= 1.65 | 1.485 | 1.305 | 1.609 | 1.347 | 1.575 | |
+| oxide_varactor, codes 0 and 5, VTUNE 0 (V) | <= 1.65 | | | | | | fast and cold: 1.614; 8 samples: at most 1.625 |
+| oxide_switch_vgd / vgs, off B0 switch (V) | <= 1.65 | 1.411 / 1.415 | 1.257 / 1.260 | 1.521 / 1.525 | 1.269 / 1.273 | 1.515 / 1.518 | fast and cold: 1.530 / 1.534 |
+| oxide_varactor_startup (V) | <= 1.65 | 1.488 | 1.308 | 1.615 | 1.346 | 1.583 | |
+| oxide_pair_vgs / vgd (V) | <= 1.65 | 0.65 / 0.62 | 0.67 / 0.55 | 0.62 / 0.60 | 0.68 / 0.60 | 0.58 / 0.55 | |
+| startup_reenable: after 62.5 ns of EN low (ns) | <= 300 | 24.7 | 47.6 | 20.6 | 41.5 | 23.7 | |
+| startup_short_low: after 31 ns of EN low (ns) | <= 300 | 24.4 | 47.6 | 20.3 | 41.4 | 23.7 | |
+| core_loop_gain: vco_core alone on its coil | >= 2.5 | 3.19 | 2.97 | 3.04 | 3.32 | 2.72 | |
+| model_overlap: the model's least overlap (D3) (MHz) | >= 0 | 68.9 | | | | | |
+
+The whole circuit was run with its logic. In the system bench (benches/system.sp), vco_ctrl
+in d_cosim drives the extracted macro through kit inverters: after reset it writes code 5,
+raises en_req, and the bench checks b, EN's delay after reset, the tank's frequency inside
+code 5's range, and its settling before ready, with VTUNE at 0.81 V behind the 10 kOhm and
+10 pF section. The following table gives its figures at the five corners (run S); the times
+are from EN rising, except EN's own, which is from the reset's release.
+
+| figure | tt | slow | fast | slow_cmin | fast_cmax |
+|---|---|---|---|---|---|
+| failures, of 14 checks (row system_wakeup, limit 0) | 0 | 0 | 0 | 0 | 0 |
+| EN after the reset's release (ns) | 66.5 | 66.9 | 66.3 | 66.9 | 66.3 |
+| settled (ns) | 23.2 | 46.0 | 20.1 | 38.4 | 22.9 |
+| ready (ns) | 311.5 | 311.2 | 311.8 | 311.2 | 311.8 |
+| frequency (GHz) | 2.349 | 2.342 | 2.353 | 2.475 | 2.237 |
+| code 5's range, tune bench (GHz) | 2.290 to 2.397 | 2.241 to 2.353 | 2.332 to 2.409 | 2.362 to 2.490 | 2.221 to 2.290 |
+| settled amplitude, differential peak (mV) | 581 | 488 | 565 | 569 | 507 |
+
+The following table gives the macro's main parameters (run B, extracted layout, tt unless
+named).
+
+| parameter | value |
+|---|---|
+| coil | octagon, 3 turns, w 13.99 um, d_in 207.66 um, d_out 300 um, TopMetal2; 3.92 nH, Q 12.0 at 2.4 GHz, 27 C (11.2 at -40 and 85 C) |
+| tank capacitance | 0.949 pF (code 0, VTUNE 1.08 V) to 1.314 pF (code 7, VTUNE 0), from the AC run of tune.sp |
+| tail current | 0.8 mA at code 0, one more 50 uA unit for each bank unit: 1.15 mA at code 7; boost +50 uA while BOOST is high |
+| buffer | 0.8 mA per follower, gain 0.71 to 0.76 over corners |
+| tank amplitude | 0.56 to 0.63 V differential peak over the 16 tuning points |
+| BOOST width | 72.2 ns (57.7 fast, 93.4 slow) |
+| supply power | 3.60 mW, reference included |
+| vco_core | 111.7 um x 174.6 um = 19,500 um^2; TP and TN carry 111.8 fF of wiring each, 7.0 fF of it between them |
 
 ## 6. Tuning
 
 ### 6.1 Bank codes and tuning curves
 
-TUNING_PLACEHOLDER
+The bank code sets the band and VTUNE tunes within it. Code 0 (B2 B1 B0 = 000) is the
+highest band, and each step of the code adds one bank unit, about 33 fF differential (the
+model's fit, section 11), which moves the range 30 to 45 MHz lower. The frequency rises with VTUNE, because the varactors'
+inversion channel empties as their gate rises towards the tank's common mode at VDD.
+
+The following table gives each code's range at the five corners, as the frequency at VTUNE 0
+and at 1.08 V in GHz, with the mean tuning gain over the range in MHz/V (run C, tune bench,
+extracted layout; each point settled with the kit inverters on EN and B and the 10 kOhm and
+10 pF section on VTUNE).
+
+| code | tt | slow | fast | slow_cmin | fast_cmax |
+|---|---|---|---|---|---|
+| 0 | 2.466 to 2.602 (126) | 2.426 to 2.567 (131) | 2.502 to 2.599 (90) | 2.527 to 2.685 (147) | 2.407 to 2.495 (82) |
+| 1 | 2.428 to 2.557 (120) | 2.386 to 2.520 (124) | 2.465 to 2.557 (85) | 2.491 to 2.642 (140) | 2.366 to 2.450 (78) |
+| 2 | 2.390 to 2.513 (114) | 2.346 to 2.474 (118) | 2.429 to 2.516 (81) | 2.455 to 2.600 (134) | 2.326 to 2.406 (74) |
+| 3 | 2.354 to 2.472 (109) | 2.309 to 2.431 (113) | 2.395 to 2.479 (78) | 2.423 to 2.561 (129) | 2.289 to 2.365 (70) |
+| 4 | 2.321 to 2.433 (104) | 2.274 to 2.391 (108) | 2.363 to 2.443 (74) | 2.391 to 2.525 (124) | 2.254 to 2.326 (67) |
+| 5 | 2.289 to 2.397 (100) | 2.241 to 2.353 (104) | 2.332 to 2.409 (71) | 2.362 to 2.490 (119) | 2.221 to 2.290 (64) |
+| 6 | 2.258 to 2.361 (95) | 2.209 to 2.316 (99) | 2.302 to 2.376 (69) | 2.332 to 2.456 (115) | 2.189 to 2.255 (61) |
+| 7 | 2.229 to 2.328 (92) | 2.179 to 2.282 (96) | 2.274 to 2.345 (66) | 2.305 to 2.424 (111) | 2.158 to 2.222 (59) |
+
+Adjacent codes overlap by at least 33.3 MHz (fast_cmax, codes 6 and 7), and the band of 2.35
+to 2.45 GHz is covered with 45 MHz to spare at each end: the lowest frequency at slow_cmin is
+2.305 GHz and the highest at fast_cmax 2.495 GHz.
+
+![Each bank code's range over VTUNE 0 to 1.08 V at the five corners](img/tuning.png)
+
+*Tuning ranges per bank code at the five corners against the 2.35 to 2.45 GHz band: run B's
+tune bench, extracted layout, drawn by `python3 doc/plots.py`. The table above is run C's.*
+
+The tune bench settles the transistors at the two ends of VTUNE only. The shape of each curve
+between them comes from the model (section 11), whose varactor term is fitted to the
+transistors at five VTUNE points on codes 3 and 4. At tt the local gain is 6 MHz/V or less
+below VTUNE 0.27 V, where the varactors' channels are full, and peaks at 230 to 320 MHz/V
+between VTUNE 0.72 and 0.9 V (run M's tt fit, `make tuning-curves`, model). The window
+follows VDD, so at the fast corner (1.32 V) it sits about 0.12 V higher, and at the slow
+corner (1.08 V) about 0.12 V lower. A synthesiser should therefore choose the code that puts
+VTUNE between about 0.5 and 1.0 V at lock.
+
+![Frequency against VTUNE at tt, every code](img/tuning_curves.png)
+
+*Frequency against VTUNE at tt for the eight codes. The lines are the model with run M's tt
+fit, 13 points a code (`make tuning-curves`); the circles are run M's tune bench on the
+extracted layout at VTUNE 0 and 1.08 V. Drawn by `python3 doc/plots.py`.*
 
 ### 6.2 Supply pushing
 
@@ -150,9 +266,12 @@ The rest of the filter is the integrator's. As an example, not simulated here, a
 of 100 uA with the classic second-order filter (R in series with C1, C2 in shunt) gives a
 200 kHz loop with 60 degrees of phase margin at N = 75 (2.4 GHz from 32 MHz) and a mid-band
 Kvco of 100 MHz/V, with R = 10 kOhm, C1 = 290 pF and C2 = 23 pF. The 10 kOhm and 10 pF section
-adds a pole at 1.6 MHz, which costs 7 degrees at 200 kHz. Over the bank codes and corners Kvco
-spans 59 to 147 MHz/V, so the loop's bandwidth moves by 0.6 to 1.5 times; a charge-pump
-current scaled by code keeps it nearer constant.
+adds a pole at 1.6 MHz, which costs 7 degrees at 200 kHz. The gain at lock is the local one:
+the mean gain over a code's range spans 59 to 147 MHz/V over codes and corners (run C), and
+the local gain at tt runs from 6 MHz/V or less at the bottom of VTUNE to 230 to 320 MHz/V
+near 0.8 V (the model, run M, section 6.1). A loop sized for 100 MHz/V therefore moves its bandwidth with
+VTUNE at lock; choosing the code that puts VTUNE between 0.5 and 1.0 V, and scaling the
+charge-pump current with the code, keep it nearer constant.
 
 ## 7. Start-up and power-down
 
@@ -249,7 +368,7 @@ vco_core is drawn by layout/vco_core.py with the kit's PCells and measures 111.7
 174.6 um, 19,500 um^2. The pair sits at the top under the TP/TN exits, common-centroid with
 dummies; the bank with the varactors lies on the TP/TN axis, each bit's units centred on it;
 the tail mirror, interdigitated, and its control sit at the bottom. KLayout's DRC finds zero
-errors and netgen's LVS matches the schematic (signoff/vco_core.toml, SIGNOFF PASS in run B).
+errors and netgen's LVS matches the schematic (signoff/vco_core.toml, SIGNOFF PASS in runs B and C).
 Magic's capacitance-only extraction puts 111.8 fF of wiring on each of TP and TN, 7.0 fF of it
 between them.
 
@@ -265,7 +384,83 @@ extraction's TP capacitance to seven digits (doc/failures.md, 23).
 
 ## 11. Behavioural model
 
-MODEL_PLACEHOLDER
+model/rufwakevco.va is an event-free Verilog-A model of the macro, compiled by OpenVAF, with
+the macro's ten pins in the same order. It uses no cross, timer, transition, idtmod or
+absdelay, so it runs in any simulator that loads OSDI, ngspice's d_cosim benches included.
+It is written as the circuit's equations:
+
+- the coil's pi-model with the sizer's values and its series R's temperature terms;
+- the tank's capacitance: a fixed part, the bank's three binary steps and the varactor's
+  step, which follows VTUNE as a tanh centred at a fitted distance below VDD;
+- the tank's loss, with a term for each bank bit and for the varactor;
+- the pair as a saturating current, tanh of the tank voltage, fed by the tail current, which
+  is a unit count set by the bank code, plus the boost leg while the one-shot is high;
+- the one-shot as an RC state that EN's rise starts and EN's fall resets, and the tail's
+  bias node, which charges fast while BOOST bypasses the filter and then through the filter;
+- the buffer as a follower with the fitted gain and DC level, and EN gating every current.
+
+The frequency is not a parameter. The coil's series R pulls it below 1/(2 pi sqrt(LC)), and
+the pair's near-square current feeds harmonics into the tank, which pull it lower still
+(design review R8); both terms come out of the equations above.
+
+### 11.1 Parameters from the blocks
+
+The model bench (benches/model/run.py) takes the parameters at the corner it is given from
+simulations of the same netlists that the transistor benches use (extracted core, coil,
+one-shot and buffer schematics). It reads the coil's values from its netlist and checks them
+by an AC run, takes the tail current at every code, the boost leg, the bias node's step and
+the buffer from DC and transient runs, and drives the tank at its own amplitude and
+frequency (a describing-function run, two passes) to get the capacitance and loss at 16
+points. A least-squares fit then gives the capacitance and loss terms. The model's default
+parameters are this fit at tt, so that an integrator's simulation and the logic bench run the
+typical macro. The largest error of the capacitance fit at tt is 0.077% (run C).
+
+### 11.2 The model against the transistors
+
+The following table sets the model beside the extracted transistors at tt, VTUNE 0.54 V, on
+codes 3 and 4, where the specification's model row is judged (run C, model bench; both
+columns simulated in the same run, the transistors with the tune bench's drivers, kick and measurement).
+
+| figure | code 3 | code 4 |
+|---|---|---|
+| frequency, model (GHz) | 2.36372 | 2.32992 |
+| frequency, extracted transistors (GHz) | 2.36503 | 2.33119 |
+| 1/(2 pi sqrt(L C_eff)) (GHz) | 2.37431 | 2.34055 |
+| effective tank capacitance (fF) | 1144.8 | 1178.1 |
+| pull of the coil's series R | -0.300% | -0.308% |
+| pull of the harmonics | -0.147% | -0.146% |
+| differential amplitude, model / transistors (V) | 0.5732 / 0.5726 | 0.5771 / 0.5761 |
+| model error (limit 0.5%) | 0.055% | 0.055% |
+
+The model's range at each code is given in the following table beside the tune bench's, both
+at tt (run C: model bench, model; tune bench, extracted layout). The model's least overlap of
+adjacent codes is 68.9 MHz, at codes 6 and 7, and its start-up time is 26.2 ns against the
+start-up bench's 25.5 ns.
+
+| code | model (GHz) | extracted transistors (GHz) |
+|---|---|---|
+| 0 | 2.464 to 2.599 | 2.466 to 2.602 |
+| 1 | 2.426 to 2.555 | 2.428 to 2.557 |
+| 2 | 2.389 to 2.511 | 2.390 to 2.513 |
+| 3 | 2.354 to 2.471 | 2.354 to 2.472 |
+| 4 | 2.321 to 2.432 | 2.321 to 2.433 |
+| 5 | 2.289 to 2.396 | 2.289 to 2.397 |
+| 6 | 2.257 to 2.359 | 2.258 to 2.361 |
+| 7 | 2.228 to 2.326 | 2.229 to 2.328 |
+
+The model's curves between the ends are in section 6.1.
+
+### 11.3 Use and limits
+
+Compile the model with `openvaf model/rufwakevco.va`, load it in ngspice with `pre_osdi
+rufwakevco.osdi` in the control section, and instantiate it as `N1 VDD VSS EN B2 B1 B0 VTUNE
+IBIAS OUTP OUTN vco` with `.model vco rufwakevco`. The default parameters are the tt fit;
+another corner's parameters are in that corner's model_params.txt when the model bench runs
+there.
+
+The model has no noise, no oxide stress and no mismatch. It is fitted at one supply, so its
+pushing comes only from the varactor's window, which follows VDD. Its EN seed is a charge of
+2 fF times EN's step into TP, in place of the transistors' noise.
 
 ## 12. Controller implementation
 
@@ -356,4 +551,33 @@ doc/design.md and doc/failures.md.
 
 ## 15. Runs and sign-off
 
-RUNS_PLACEHOLDER
+Each figure in this datasheet names one of the following runs. The sign-off is `signoff run`
+on the project's two configurations; only a last line of SIGNOFF PASS is signed off.
+
+- **Run A**: `signoff run signoff/rufwakevco.toml` on commit f1a244e, the schematic of the
+  first cut at tt, slow and fast, before the core was drawn.
+- **Run B**: `.ci/run` on a clean clone of commit 5312221 (2026-12-25), every row of the macro
+  on the extracted core at the five corners; the model, logic and flow were not yet built.
+- **Run C**: `.ci/run` on a clean clone of commit 1989cae (2026-12-25). Both configurations
+  ended SIGNOFF PASS, with nothing pending and the four planted faults caught. Every row figure
+  of the circuits equalled run B's. It took 1955 s, over CI's 30 minutes; the project rows
+  now start their longest runs first (doc/failures.md, 26).
+- **Run S**: the system bench alone at the five corners (`signoff sim
+  signoff/rufwakevco.toml system`) on the deck committed after run C, whose tuning voltage is
+  0.81 V.
+- **Run M**: the model bench and the tune bench alone at tt (`signoff sim ... --corner tt`)
+  on the same commit as run S, for the tuning curves; the model's figures equalled run C's.
+- **Recorded runs**, too long for CI, each on the commit named where it is cited: `make coil`
+  and `make sizer-bench` (section 9), `make pushing` (section 6.2), `make varicap` (section
+  13), `make flow` (section 12), `make tuning-curves` (section 6.1), and `make crossings` and
+  `make startup-reltol` (doc/design_review.rst).
+
+The following table gives the state of each view.
+
+| view | state |
+|---|---|
+| schematic | every block hand-written in ip/ |
+| layout | vco_core drawn by layout/vco_core.py with the kit's PCells: DRC zero, LVS match, 19,500 um^2 (signoff/vco_core.toml, SIGNOFF PASS in run C); the coil, one-shot and buffer are not drawn |
+| extraction | Magic, capacitance only; every row of the macro runs on it, with equal fingers merged by layout/merge.py |
+| model | model/rufwakevco.va, compiled by OpenVAF; 0.055% against the extracted transistors at tt (run C) |
+| controller | rtl/vco_ctrl.sv: logic bench, reset test and a seeded random run around the model, and the stock OpenROAD flow at slow and fast (run C) |

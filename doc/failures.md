@@ -151,3 +151,12 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     clock node was named clk, the name of the analog vector that `let clk = v(clka)` made.
     Fix: the digital nodes of benches/system.sp carry a _d suffix; with it, wrdata wrote
     every column at tt.
+
+26. **CI took 1955 s in run C, over its 30 minutes.** The same start-up, re-enable and tune
+    decks on the same circuits took about 1.7 times as long a run as in run B. Cause: the
+    machine ran slower during run C (a scratch start-up run at tt later that day took 186 s a
+    run, as in run B), and signoff queues the project rows after the locked ones, so the five
+    re-enable runs and the five system runs, the longest, started last and made the tail.
+    A 20 ps step, KLU and dropping the extracted coupling capacitors saved nothing usable
+    (doc/design_review.rst, 6). Fix: the project rows list the longest runs first
+    (signoff/rufwakevco.toml).
