@@ -25,6 +25,11 @@ Each figure names the run that made it.
   PASS: ``signoff/rufwakevco.toml`` in 1931 s with the model, logic, flow and system benches
   and the three planted faults of the macro, ``signoff/vco_core.toml`` in 94 s. Every figure
   of the circuits in the README's tables equalled run B's.
+- **Run D**: ``.ci/run`` on a clean clone of commit 010120c, 2026-12-25, with the project rows
+  reordered (section 6). It took 1101 s on 8 cores. Both configurations ended SIGNOFF PASS,
+  ``signoff/rufwakevco.toml`` in 1085 s and ``signoff/vco_core.toml`` in 44 s, with nothing
+  pending, the four planted faults caught with run C's figures, and every figure of the
+  README's tables equal to run C's.
 - **Run X**: ``make crossings`` on the circuits and benches of commit 5312221, extracted
   core. It covered run A's six corner crossings (section 5).
 - **Scratch**: ``signoff sim`` runs while designing, on the working tree named in each row.
@@ -298,14 +303,16 @@ cells were not rerun.
 6. CI budget
 ============
 
-The table gives CPU time by bench in runs B and C, from each run's deck and log times. Run C
-ran the start-up, re-enable and tune decks on the same circuits as run B, and each took about
-1.7 times as long a run. A scratch run of the start-up bench at tt on run C's circuits, later
-the same day on the same 8 cores, took 186 s a run (9 runs), as in run B, so the machine ran
-slower during run C. signoff queues the project rows after the locked ones, so in run C the
-five re-enable runs and the five system runs, the longest of the project's, started last and
-made the tail. The project rows now list the longest runs first (doc/failures.md, 26). Three
-trials gave no lasting saving: a 20 ps step (the step is set by the error estimate, and the
+The table gives CPU time by bench in runs B, C and D, from each run's deck and log times.
+Run C ran the start-up, re-enable and tune decks on the same circuits as run B, and each took
+about 1.7 times as long a run. A scratch run of the start-up bench at tt on run C's circuits,
+later the same day on the same 8 cores, took 186 s a run (9 runs), as in run B, so the
+machine ran slower during run C. signoff queues the project rows after the locked ones, so
+in run C the five re-enable runs and the five system runs, the longest of the project's,
+started last and made the tail. The project rows now list the longest runs first
+(doc/failures.md, 26): in run D the system and re-enable runs started at 545 s and 581 s,
+just after the last locked rows' runs had started, and the whole took 1101 s. Three trials
+gave no lasting saving: a 20 ps step (the step is set by the error estimate, and the
 run took as long), KLU (8% faster, and .noise fails under it), and the extracted netlist
 without its coupling capacitors (60 ns of start-up at tt, scratch: 14.8 s against 14.0 s,
 more steps rejected).
@@ -317,50 +324,62 @@ more steps rejected).
      - runs
      - CPU, run B
      - CPU, run C
+     - CPU, run D
    * - startup (5 corners, 8 samples at tt, 4 at slow)
      - 17
      - 3556 s
      - 5964 s
+     - 3689 s
    * - startup_reenable
      - 5
      - 1427 s
      - 2343 s
+     - 1317 s
    * - tune
      - 5
      - 1156 s
      - 2031 s
+     - 1092 s
    * - system
      - 5
      -
      - 1786 s
+     - 902 s
    * - oxide, noise, buffer
      -
      -
      - 1236 s
+     - 665 s
    * - loopgain, power, powerdown, logic
      -
      -
      - 209 s
+     - 136 s
    * - oxide, noise, buffer, loopgain, power, powerdown (run B)
      - 36
      - 826 s
+     -
      -
    * - model (three simulators at once), flow (two threads)
      - 2
      -
      - 246 s
+     - 151 s
    * - rufwakevco, whole
      -
      - 6965 s
      - 13,815 s
+     - 7952 s
    * - wall time of rufwakevco
      -
      - 1075 s
      - 1931 s
+     - 1085 s
    * - wall time of .ci/run
      -
      - 1094 s
      - 1955 s
+     - 1101 s
 
 The start-up run at slow took 192 s on the merged extraction in run B. The first clean-clone
 run, of commit c146156 (one PSP instance a finger), took 480 s for it and 2732 s for the whole

@@ -60,7 +60,8 @@ schematic". **Run S** is the system bench alone at the five corners (`signoff si
 signoff/rufwakevco.toml system`) on this commit's deck, whose tuning voltage moved from run
 C's 0.54 V to 0.81 V (benches/system.sp). The corners are the lock's: tt (1.2 V, 27 C), slow
 (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), slow_cmin (ss,
-1.08 V, -40 C, passives bcs) and fast_cmax (ff, 1.32 V, 85 C, passives wcs).
+1.08 V, -40 C, passives bcs) and fast_cmax (ff, 1.32 V, 85 C, passives wcs). **Run D**,
+`.ci/run` on a clean clone of commit 010120c, repeated every figure of these tables in 1101 s.
 
 The following table gives each row of the specification with its worst figure over the
 corners where it is judged. The datasheet's section 5 gives every corner.

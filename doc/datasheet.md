@@ -562,6 +562,10 @@ on the project's two configurations; only a last line of SIGNOFF PASS is signed 
   ended SIGNOFF PASS, with nothing pending and the four planted faults caught. Every row figure
   of the circuits equalled run B's. It took 1955 s, over CI's 30 minutes; the project rows
   now start their longest runs first (doc/failures.md, 26).
+- **Run D**: `.ci/run` on a clean clone of commit 010120c (2026-12-25), with that order. Both
+  configurations ended SIGNOFF PASS in 1101 s, with nothing pending, the four planted faults
+  caught, and every row's figure equal to run C's; its system bench repeated run S's
+  figures.
 - **Run S**: the system bench alone at the five corners (`signoff sim
   signoff/rufwakevco.toml system`) on the deck committed after run C, whose tuning voltage is
   0.81 V.

@@ -159,4 +159,4 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     re-enable runs and the five system runs, the longest, started last and made the tail.
     A 20 ps step, KLU and dropping the extracted coupling capacitors saved nothing usable
     (doc/design_review.rst, 6). Fix: the project rows list the longest runs first
-    (signoff/rufwakevco.toml).
+    (signoff/rufwakevco.toml). Run D, on the next commit, took 1101 s.
