@@ -116,4 +116,4 @@ tuning-curves:
 # vco_ctrl through the stock OpenROAD flow into build/flow, then its layout plot for doc/img.
 flow:
 	bash flow/run.sh
-	$(PYTHON_EXE) flow/layout_png.py
+	$(PYTHON_EXE) doc/layout_png.py vco_ctrl

@@ -22,6 +22,7 @@ XVP    tp    gp    tp    tp    sg13_lv_pmos  w=60u   l=0.5u  ng=24     ; one sid
 set num_threads=1
 let k = 0
 while k < 12
+  * 12 points, 0 to 1.08 V
   let v = k * 0.09818
   alterparam vt = $&v
   reset

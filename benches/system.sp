@@ -5,7 +5,7 @@ rufwakevco system: vco_ctrl wakes the macro through d_cosim
 .include $ROOT/ip/rufwakevco.spice
 
 *------------------------------------------------------------------- parameters
-.param tclk=31.25n gn=158n f0=2.35e9 tsn=1n
+.param tclk=31.25n gn=158n f0=2.35e9 tsn=1n                             ; f0: code 5 at 0.81 V
 .param b2v=1 b1v=0 b0v=1                                               ; band 5 (101)
 
 *------------------------------------------------------------------- supply, reference
@@ -39,7 +39,7 @@ XDEN   en    enb   vdd   0     sg13g2_inv_1                             ; standa
 XDB2   b2    b2b   vdd   0     sg13g2_inv_1
 XDB1   b1    b1b   vdd   0     sg13g2_inv_1
 XDB0   b0    b0b   vdd   0     sg13g2_inv_1
-VVT    vtsrc 0     0.81
+VVT    vtsrc 0     0.81                                                 ; code 5 mid-range at every corner
 RLF    vtsrc vtune 10k                                                  ; loop filter output
 CLF    vtune 0     10p
 

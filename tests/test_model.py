@@ -7,7 +7,6 @@ import importlib.util
 import math
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -170,19 +169,17 @@ def test_model_defaults_are_the_coil():
         assert p[k] == pytest.approx(v, rel=1e-5), k
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")),
-                    reason="needs openvaf and ngspice")
-def test_model_oscillates_at_its_tank(tmp_path):
+# ------------------------------------------------------------------- the model in ngspice
+def run_model(tmp_path, title, stimulus, tran, probes):
+    # time, then each probe; a missing openvaf or ngspice fails, never skips
     osdi = tmp_path / "rufwakevco.osdi"
     r = subprocess.run(["openvaf", VA, "-o", str(osdi)], capture_output=True, text=True)
     assert r.returncode == 0, r.stdout + r.stderr
+    lets = "\n".join(f"let {name} = {expr}" for name, expr in probes)
     deck = tmp_path / "m.sp"
-    deck.write_text(f"""model at its default parameters
+    deck.write_text(f"""{title}
 VDD vdd 0 1.2
-IIB vdd ibias 50u
-VEN en 0 pwl(0 1.2 10p 2.4 60p 2.4 70p 1.2)
-VB b 0 0
-VVT vtune 0 0
+{stimulus}
 NDUT vdd 0 en b b b vtune ibias outp outn vco
 .model vco rufwakevco
 CLP outp 0 200f
@@ -192,16 +189,23 @@ pre_osdi {osdi}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 4p 30n 0 4p
-let vd = v(ndut#tp) - v(ndut#tn)
-wrdata {tmp_path}/m.txt vd
+tran {tran}
+{lets}
+wrdata {tmp_path}/m.txt {" ".join(name for name, _ in probes)}
 .endc
 .end
 """)
     r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout[-2000:]
-    d = np.loadtxt(tmp_path / "m.txt", skiprows=1)
-    f = run.freq_from(d[:, 0], d[:, 1])
+    assert r.returncode == 0 and "too small" not in r.stdout, r.stdout[-2000:]
+    return np.loadtxt(tmp_path / "m.txt", skiprows=1).T
+
+
+def test_model_oscillates_at_its_tank(tmp_path):
+    t, vd = run_model(tmp_path, "model at its default parameters",
+                      "IIB vdd ibias 50u\nVEN en 0 pwl(0 1.2 10p 2.4 60p 2.4 70p 1.2)\n"
+                      "VB b 0 0\nVVT vtune 0 0",
+                      "4p 30n 0 4p", [("vd", "v(ndut#tp) - v(ndut#tn)")])
+    f = run.freq_from(t, vd)
     # default tank at code 0, VTUNE 0, with the coil of the same defaults
     p = va_defaults()
     coil = {k: p[k] for k in ("ls", "rs", "tc1", "tc2", "cs", "cox", "rsi", "csi")}
@@ -211,40 +215,12 @@ wrdata {tmp_path}/m.txt vd
     assert -1.0 < (f / f_lin - 1) * 100 < 0.0
 
 
-@pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")),
-                    reason="needs openvaf and ngspice")
 def test_model_ramped_en(tmp_path):
     # EN from a 100 ps ramp with no kick: the EN pin draws no current, the seed starts it
-    osdi = tmp_path / "rufwakevco.osdi"
-    r = subprocess.run(["openvaf", VA, "-o", str(osdi)], capture_output=True, text=True)
-    assert r.returncode == 0, r.stdout + r.stderr
-    deck = tmp_path / "e.sp"
-    deck.write_text(f"""model from power-down, EN through a ramp
-VDD vdd 0 1.2
-IIB vdd ibias pwl(0 0 5n 0 5.1n 50u)
-VEN en 0 pwl(0 0 5n 0 5.1n 1.2)
-VB b 0 0
-VVT vtune 0 0.54
-NDUT vdd 0 en b b b vtune ibias outp outn vco
-.model vco rufwakevco
-CLP outp 0 200f
-CLN outn 0 200f
-.control
-pre_osdi {osdi}
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-tran 20p 150n 0 20p
-let vd = v(outp) - v(outn)
-let ien = i(ven)
-wrdata {tmp_path}/e.txt vd ien
-.endc
-.end
-""")
-    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
-    assert r.returncode == 0 and "too small" not in r.stdout, r.stdout[-2000:]
-    d = np.loadtxt(tmp_path / "e.txt", skiprows=1)
-    t, vd, ien = d[:, 0], d[:, 1], d[:, 2]
+    t, vd, ien = run_model(tmp_path, "model from power-down, EN through a ramp",
+                           "IIB vdd ibias pwl(0 0 5n 0 5.1n 50u)\nVEN en 0 pwl(0 0 5n 0 5.1n 1.2)\n"
+                           "VB b 0 0\nVVT vtune 0 0.54",
+                           "20p 150n 0 20p", [("vd", "v(outp) - v(outn)"), ("ien", "i(ven)")])
     assert np.max(np.abs(ien)) < 1e-9
     assert np.ptp(vd[t < 5e-9]) < 1e-3                     # off before EN
     assert np.ptp(vd[t > 130e-9]) / 2 > 0.3                # running after it

@@ -21,7 +21,7 @@ ADAC   [en b2 b1 b0] [ena b2a b1a b0a] dac
 *------------------------------------------------------------------- supply, reference
 VDD    vdd   0     {vdd}
 GIB    vdd   ibias ena   0     {50u/vdd}                                ; 50 uA with EN
-VVT    vtsrc 0     0.54
+VVT    vtsrc 0     0.54                                                 ; mid-tune, as spec:model
 RLF    vtsrc vtune 10k                                                  ; loop filter output
 CLF    vtune 0     10p
 

@@ -13,7 +13,7 @@ GIB    vdd   ibias ena   0     {50u/vdd}                                ; 50 uA 
 VB2    b2a   0     {vdd*b2v}
 VB1    b1a   0     {vdd*b1v}
 VB0    b0a   0     {vdd*b0v}
-VVT    vtsrc 0     0.54
+VVT    vtsrc 0     0.54                                                 ; mid-tune, as spec:model
 RLF    vtsrc vtune 10k                                                  ; loop filter output
 CLF    vtune 0     10p
 

@@ -597,10 +597,7 @@ def model_deck(cfg, name, banner, osdi, params, body, control):
     return run_deck(cfg["dir"], name, text)
 
 
-MODEL_TUNE = """\
-VDD    vdd   0     {vdd}
-IIB    vdd   ibias 50u
-VEN    en    0     pwl(0 {vdd} 10p {2*vdd} 60p {2*vdd} 70p {vdd})
+MODEL_DRIVE = """\
 VB2    b2    0     {vdd*b2v}
 VB1    b1    0     {vdd*b1v}
 VB0    b0    0     {vdd*b0v}
@@ -609,18 +606,18 @@ RLF    vtsrc vtune 10k
 CLF    vtune 0     10p
 """
 
+MODEL_TUNE = """\
+VDD    vdd   0     {vdd}
+IIB    vdd   ibias 50u
+VEN    en    0     pwl(0 {vdd} 10p {2*vdd} 60p {2*vdd} 70p {vdd})
+""" + MODEL_DRIVE
+
 MODEL_SU = """\
 .param en0=0
 VDD    vdd   0     {vdd}
 IIB    vdd   ibias pwl(0 {50u*en0} 100p 50u)
 VEN    en    0     pwl(0 {vdd*en0} 100p {vdd} 110p {vdd+vdd*en0} 160p {vdd+vdd*en0} 170p {vdd})
-VB2    b2    0     {vdd*b2v}
-VB1    b1    0     {vdd*b1v}
-VB0    b0    0     {vdd*b0v}
-VVT    vtsrc 0     {vt}
-RLF    vtsrc vtune 10k
-CLF    vtune 0     10p
-"""
+""" + MODEL_DRIVE
 
 
 def freq_from(t, v, t_from=TUNE_FROM, periods=TUNE_PERIODS):

@@ -482,8 +482,8 @@ flow` on commit c42ad10; the flow bench prints the same figures in CI).
 
 ![vco_ctrl as routed](img/vco_ctrl_layout.png)
 
-*vco_ctrl as routed by the stock flow, plotted by `$PYTHON_EXE flow/layout_png.py` from `make
-flow`'s 6_final.gds on commit c42ad10.*
+*vco_ctrl as routed by the stock flow, plotted by `$PYTHON_EXE doc/layout_png.py vco_ctrl`
+(then flow/layout_png.py) from `make flow`'s 6_final.gds on commit c42ad10.*
 
 The flow runs at a core utilisation of 25%, because the platform's stock power grid cannot
 place its TopMetal2 straps on a narrower core (doc/failures.md). A scratch run of the
