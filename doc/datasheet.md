@@ -14,7 +14,8 @@ schematics), the schematic, or the model. The runs are listed in section 15.
 
 ## 1. Description
 
-The macro is an NMOS cross-coupled LC oscillator at 1.2 V. Its main features are:
+The macro is an NMOS cross-coupled LC oscillator at 1.2 V. Its main features are these, with
+the figures of run C on the extracted layout (section 5):
 
 - a 2.4 GHz band covered at every corner by eight bank codes over a tuning voltage of 0 to
   1.08 V, with adjacent codes overlapping;
@@ -54,7 +55,9 @@ and the bank; the coil, the one-shot and the buffer sit beside it in the macro, 
 ### 3.1 The macro
 
 The macro's pins follow the subcircuit line of ip/rufwakevco.spice and the model's port list.
-The ranges are those over which the figures of section 5 hold.
+The ranges are those over which the figures of section 5 hold. The figures in the notes are
+run C's on the extracted layout, except the local tuning gain (run M, model) and the output's
+DC level (run P).
 
 | pin | direction | range | notes |
 |---|---|---|---|
@@ -64,7 +67,7 @@ The ranges are those over which the figures of section 5 hold.
 | B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, and each step is about 30 to 45 MHz lower. Each bank unit switched in also adds one 50 uA unit to the tail. The benches drive each bit through a kit inverter |
 | VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE: a mean gain of 59 to 147 MHz/V over a code's range, locally up to about 320 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
 | IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD; settled no later than EN rises. While EN is low the macro sinks it to VSS and holds every bias node at 0 V, with IBIAS on or off |
-| OUTP, OUTN | output | DC about 0.4 to 0.73 V | LO outputs into the mixer's port, 200 fF per side |
+| OUTP, OUTN | output | DC 0.38 to 0.73 V | LO outputs into the mixer's port, 200 fF per side |
 
 ### 3.2 The controller
 
@@ -87,7 +90,7 @@ Its rules are these:
   cycles (62.5 ns), and after a reset for at least 2 whole cycles from the first edge. This
   re-arms the one-shot (design review R11).
 - ready rises 10 cycles (312.5 ns) after en rises, and falls with en. The macro settles in at
-  most 48 ns (section 7), so ready leaves a margin of 264 ns or more.
+  most 48 ns (run C, section 5), so ready leaves a margin of 264 ns or more.
 - b loads band only at a clock edge with band_wr high, whether en is high or low, and holds
   otherwise (second review, case 3).
 - Reset clears en, ready and b.
@@ -188,9 +191,10 @@ named).
 ### 6.1 Bank codes and tuning curves
 
 The bank code sets the band and VTUNE tunes within it. Code 0 (B2 B1 B0 = 000) is the
-highest band, and each step of the code adds one bank unit, about 33 fF differential (the
-model's fit, section 11), which moves the range 30 to 45 MHz lower. The frequency rises with VTUNE, because the varactors'
-inversion channel empties as their gate rises towards the tank's common mode at VDD.
+highest band, and each step of the code adds one bank unit, about 33 fF differential (run
+C's model fit at tt, section 11), which moves the range 30 to 45 MHz lower (run C, following
+table). The frequency rises with VTUNE, because the varactors' inversion channel empties as
+their gate rises towards the tank's common mode at VDD.
 
 The following table gives each code's range at the five corners, as the frequency at VTUNE 0
 and at 1.08 V in GHz, with the mean tuning gain over the range in MHz/V (run C, tune bench,
@@ -208,7 +212,7 @@ extracted layout; each point settled with the kit inverters on EN and B and the 
 | 6 | 2.258 to 2.361 (95) | 2.209 to 2.316 (99) | 2.302 to 2.376 (69) | 2.332 to 2.456 (115) | 2.189 to 2.255 (61) |
 | 7 | 2.229 to 2.328 (92) | 2.179 to 2.282 (96) | 2.274 to 2.345 (66) | 2.305 to 2.424 (111) | 2.158 to 2.222 (59) |
 
-Adjacent codes overlap by at least 33.3 MHz (fast_cmax, codes 6 and 7), and the band of 2.35
+In run C adjacent codes overlap by at least 33.3 MHz (fast_cmax, codes 6 and 7), and the band of 2.35
 to 2.45 GHz is covered with 45 MHz to spare at each end: the lowest frequency at slow_cmin is
 2.305 GHz and the highest at fast_cmax 2.495 GHz.
 
@@ -250,8 +254,8 @@ whose circuits are run B's, extracted layout), as the slope between the two oute
 | 6 | +4.8 | -101.5 |
 | 7 | +3.5 | -99.4 |
 
-At the top of the tuning range 10 mV on VDD moves the LO by up to 1.2 MHz, about as much as
-10 mV on VTUNE does, so VDD needs the same care as VTUNE: a quiet regulator, and a loop
+At the top of the tuning range 10 mV on VDD moves the LO by up to 1.2 MHz (the table above),
+about as much as 10 mV on VTUNE does, so VDD needs the same care as VTUNE: a quiet regulator, and a loop
 bandwidth that tracks what the regulator leaves.
 
 ### 6.3 Recommended loop filter at VTUNE
@@ -276,7 +280,8 @@ charge-pump current with the code, keep it nearer constant.
 ## 7. Start-up and power-down
 
 The macro starts from power-down when EN rises, with IBIAS already settled. The one-shot
-raises BOOST for a fixed time, which bypasses the tail's 1 us bias filter and adds one tail
+raises BOOST for a fixed time, which bypasses the tail's bias filter (1.3 us, run C's model
+fit) and adds one tail
 unit; the bias node charges within the pulse, and the tank grows from its noise and the 1 mV
 seed in a few nanoseconds. The start-up time is the time from EN rising to the differential
 envelope staying within +-10% of its final value, the worse of code 0 at VTUNE 1.08 V and
@@ -328,7 +333,7 @@ bench, extracted layout).
 
 The estimate is taken at the operating point, with no flicker corner and none of the noise
 that the pair's switching moves between frequencies, so a real oscillator will be worse near
-the carrier; against the stretch row's -110 dBc/Hz it leaves 7.5 dB for that.
+the carrier; against the stretch row's -110 dBc/Hz it leaves 7.5 dB for that (run B).
 
 ## 9. Coil
 
@@ -348,7 +353,7 @@ table (`make coil`, commit 0553f49).
 | self-resonance | about 21 GHz |
 
 The specification's acceptance cases hold, each checked by the project's tests
-(tests/test_sizer_*.py, run by CI):
+(tests/test_sizer_*.py, run by CI; all passed in run D):
 
 | case | result | limit |
 |---|---|---|
@@ -571,6 +576,8 @@ on the project's two configurations; only a last line of SIGNOFF PASS is signed 
   0.81 V.
 - **Run M**: the model bench and the tune bench alone at tt (`signoff sim ... --corner tt`)
   on the same commit as run S, for the tuning curves; the model's figures equalled run C's.
+- **Run P**: the buffer bench alone at the five corners (`signoff sim
+  signoff/rufwakevco.toml buffer`) on commit 1e123da, for the output's DC level.
 - **Recorded runs**, too long for CI, each on the commit named where it is cited: `make coil`
   and `make sizer-bench` (section 9), `make pushing` (section 6.2), `make varicap` (section
   13), `make flow` (section 12), `make tuning-curves` (section 6.1), and `make crossings` and

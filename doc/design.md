@@ -34,7 +34,7 @@ made the room:
   A fine unit is 3.6 um square: 20 fF per side, 10 fF differential.
 
 The fine units set the trim step after extraction. One whole unit moved f_high at fast_cmax
-by 49 MHz on the extracted core, which is too coarse. The extracted core needed 9 fixed
+by 49 MHz on the extracted core (scratch, while trimming), which is too coarse. The extracted core needed 9 fixed
 units and 3 fine units (doc/failures.md, 19). The trim changes the count of fixed and fine units in
 vco_bank.spice and in layout/bank.py; it does not change the drawing.
 
@@ -128,8 +128,8 @@ the follower's source and the sink's drains. gm = 8 mS against w C = 3.6 mS give
 
 ### 2.4 One-shot
 
-BOOST = EN AND NOT(delayed EN). The delay is an RC node: rppd 116 kOhm and a 1.0 pF MIM, 72
-ns to the threshold inverter's VM at tt. The node is discharged within about 1 ns when EN
+BOOST = EN AND NOT(delayed EN). The delay is an RC node: rppd 116 kOhm and a 1.0 pF MIM, 72.2
+ns to the threshold inverter's VM at tt (run B). The node is discharged within about 1 ns when EN
 falls, which re-arms the one-shot (design review R11). The resistor is rppd rather than rhigh.
 rhigh's +-25% and -2300 ppm/K would spread 70 ns to 41 to 111 ns with the MIM's +-10%.
 
