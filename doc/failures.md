@@ -160,3 +160,10 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     A 20 ps step, KLU and dropping the extracted coupling capacitors saved nothing usable
     (doc/design_review.rst, 6). Fix: the project rows list the longest runs first
     (signoff/rufwakevco.toml). Run D, on the next commit, took 1101 s.
+
+27. **The system bench's tank ran 1 MHz inside code 5's range at fast_cmax.** In run C, with
+    VTUNE at 0.54 V, the tank ran at 2.22209 GHz at fast_cmax, 1 MHz above the range's low
+    end of 2.22105 GHz, and the bench passed with no margin. Cause: at fast_cmax the varactor's
+    window sits 0.12 V higher with VDD, so 0.54 V is near the bottom of the range there.
+    Fix: VTUNE at 0.81 V (benches/system.sp); run S then put every corner 11 MHz or more
+    inside the range.
