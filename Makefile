@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PDK := ihp-sg13g2
 
-.PHONY: all setup gmid coil layout extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow rtl tuning-curves rc-loss model-record
+.PHONY: all setup gmid coil layout mirror extract sizer-bench signoff pytest pending test clean startup-reltol pushing crossings varicap flow rtl tuning-curves rc-loss model-record
 
 all: setup gmid coil layout extract rtl signoff pending
 
@@ -23,6 +23,11 @@ coil:
 
 layout:
 	$(PYTHON) layout/vco_core.py --out build/layout/vco_core.gds
+
+# Design review J3: the core XORed with its mirror image about the TP/TN axis, the pair and
+# the bank's switches with their own half turn; only the exceptions named in the script differ.
+mirror: layout
+	$(PYTHON_EXE) layout/mirror.py build/layout/vco_core.gds
 
 # The macro's benches simulate Magic's extraction with each MOS finger's twins merged (m).
 extract: layout
@@ -62,7 +67,7 @@ pending:
 	@echo "== signoff/pending: what is not met yet =="; \
 	if [ -s signoff/pending ]; then cat signoff/pending; else echo "(empty: nothing is pending)"; fi
 
-test: setup gmid coil layout extract rtl signoff pending pytest
+test: setup gmid coil layout mirror extract rtl signoff pending pytest
 
 clean:
 	rm -rf build
@@ -85,8 +90,10 @@ pushing: extract
 	  --out build/records/pushing > build/records/pushing.log 2>&1
 	set -o pipefail; $(PYTHON) benches/measure/pushing.py build/records/pushing/spec/tune | tee build/records/pushing.txt
 
-# Design review G1, H5: the tank's wiring loss, the core extracted with parasitics "c" and "rc"
-# side by side: loopgain at slow and 85 C, tune at slow_cmin and fast_cmax.
+# Design review G1, H5, J1, J2: the tank's wiring loss, the core extracted with parasitics "c"
+# and "rc" with each layer's resistance at the bench's temperature (typical and maximum
+# sheets) and the pair's gate resistance: loopgain at slow and 85 C, tune at slow_cmin and
+# fast_cmax.
 rc-loss: layout rtl
 	PYTHON=$(PYTHON) bash benches/rc_loss.sh
 

@@ -1,170 +1,132 @@
 # ==============================================================================
-# pair.py                    Cross-coupled NMOS pair group
+# pair.py                    Cross-coupled NMOS pair
 # ==============================================================================
+# Drawn along x with TP above and TN below, then turned a quarter so that TP lies left of the
+# axis and TN right of it. Each gate's finger is contacted at one end: 3 um fingers keep its
+# resistance a quarter of a 6 um finger's (design review J2).
 
 import math
 
 import kit
 
 # ------------------------------------------------------------------- devices
-MAIN = dict(w="576u", l="0.13u", ng=96)     # XM1 and XM2, 2-finger units on one diffusion
-DUMMY = dict(w="12u", l="0.13u", ng=2)      # one at each end, all terminals on VSS
+MAIN = dict(w="576u", l="0.13u", ng=192)    # XM1 + XM2: 96 two-finger units, 3 um fingers
+DUMMY = dict(w="6u", l="0.13u", ng=2)       # one at each end, every terminal on VSS
 kit.need("nmos", **MAIN)
 kit.need("nmos", **DUMMY)
 
-# A: XM1 (drain TP, gate TN); B: XM2. Centroids equal, and the pattern turned
-# end for end is its own complement, so TP and TN match under a 180-degree turn.
-PATTERN = "ABBABAAB" * 6
+# A: XM1 (drain TP, gate TN), B: XM2. The pattern turned end for end is its complement:
+# the pair is its own image under a half turn, TP for TN.
+PATTERN = "ABBABAAB" * 12
 
-# ------------------------------------------------------------------- floorplan
-RING = 0.5                         # substrate-tie ring width
-RING_GAP = 0.6                     # ring to dummy Activ
-DUMMY_GAP = 0.34                   # dummy to main Activ: poly two pitches apart
-BUS = 2.0                          # TP/TN buses, Metal2 to TopMetal2: TM2.a, one TopVia2 column
-BUS_GAP = 0.6                      # bus to Activ (gate stubs between)
-RING_BUS_GAP = 0.5                 # bus to ring
-TAIL_Y0, TAIL_Y1 = 2.0, 4.0        # TAIL Metal3 bus across the middle of the Activ, and its exit
-DRAIN_VIA = 1.6                    # drain vias in the plate of its side
-DRAIN_REACH = 2.0                  # and on across the middle, to Mn.b of the other side's plate
+# ------------------------------------------------------------------- x, along the Activ
+W = 103.74                         # ring to ring
+X_DL = 1.10                        # left dummy Activ: ring 0.5 + 0.6
+X_M = 2.76                         # main Activ: dummy 1.32 + 0.34, poly two pitches apart
+X_DR = 101.32                      # right dummy Activ: main 98.22 + 0.34
+PITCH = 0.51                       # the PCell's strip pitch
+S0 = 0.15                          # first strip's centre from its Activ's edge
+G0 = 0.34                          # first gate's left edge
+
+# ------------------------------------------------------------------- y, across
+ACT = (0.0, 3.0)                   # Activ: 3 um fingers
+TN_PLATE = (-4.6, 0.80)            # Metal2 to TopMetal2: gate pads below, B's drain vias
+TP_PLATE = (2.20, 7.60)            # the half-turn image of TN_PLATE about y = 1.5
+TN_TOP = (-4.6, 0.50)              # TopMetal1 and TopMetal2 of the plates: TM2.b apart
+TP_TOP = (2.50, 7.60)
+TAIL = (1.05, 1.95)                # Metal3 bus between the plates, Mn.e from each
+RING = (-5.10, 8.10)               # substrate-tie ring, outer edges, 0.5 wide
+A_VIAS = (1.05, 2.95)              # A's drain Via1, above TN's plate
+B_VIAS = (0.05, 1.95)              # B's drain Via1, the half-turn image
+STRIP_W = 0.21                     # Metal1 under Via1: V1.a + 2 V1.c
+M2_W = 0.24                        # Metal2 strips and stubs
 
 # ------------------------------------------------------------------- gate contacts
-BAR_NEAR = 0.15                    # poly bar edge from Activ: Cnt.e and M1.e hold
-BAR_H = 0.41                       # poly bar height, one contact row
-GATE_ROWS = 5                      # contact rows a gate bar: 10 contacts a unit
-ROW_PITCH = 0.34                   # contact row pitch: Cnt.a + Cnt.b
-GATE_VIAS = 4                      # Via1 rows under the pad, two a row
-GATE_M1 = (0.70, 1.52)             # Metal1 pad: n V1.a + (n-1) V1.b + 2 V1.c1
-STRIP_W = 0.21                     # Metal1 strip under Via1 (V1.a + 2 V1.c), only there
-M2_W = 0.24                        # Metal2 verticals and pads
-V_END = kit.V_END                  # V1.c1, Vn.c1
+BAR_NEAR = 0.15                    # first poly bar from the Activ: Cnt.e holds
+BAR_H = 0.41                       # one contact row a bar
+ROWS = 5                           # bars a unit: 10 contacts
+ROW_PITCH = 0.34                   # Cnt.a + Cnt.b
+PAD = (0.70, 1.52)                 # Metal1 pad under 2 x 4 Via1
+PAD_EDGE = 0.225                   # pad's near edge from the Activ: M1.e to the strips
+VIA_PITCH = 0.41                   # V1.a + V1.b
 
 
-def _gate(cell, g0, g1, y_active, down, via=True):
-    """Contact a unit's two gates below (down) or above the Activ: GATE_ROWS contact rows,
-    2 x GATE_VIAS Via1; returns the Metal1 pad's centre and box."""
-    sy = -1 if down else 1
-    near = y_active + sy * BAR_NEAR
-    for k in range(GATE_ROWS):
-        a, b = near + sy * k * ROW_PITCH, near + sy * (k * ROW_PITCH + BAR_H)
-        kit.poly_contact(cell, g0[0], min(a, b), g1[2], max(a, b))
-    xc = (g0[0] + g1[2]) / 2
-    edge = near + sy * (BAR_H / 2 - kit.CNT_W / 2 - kit.M1_CNT_END)
-    far = edge + sy * GATE_M1[1]
-    m1 = kit.rect(cell, "Metal1", xc - GATE_M1[0] / 2, min(edge, far), xc + GATE_M1[0] / 2, max(edge, far))
-    yc = (m1[1] + m1[3]) / 2
+def _gate(cell, x0, x1, down, via=True):
+    """A unit's two gates from x0 to x1 contacted below (down) or above the Activ; returns the pad."""
+    s, edge = (-1, ACT[0]) if down else (1, ACT[1])
+    for k in range(ROWS):
+        a = edge + s * (BAR_NEAR + k * ROW_PITCH)
+        kit.poly_contact(cell, x0, min(a, a + s * BAR_H), x1, max(a, a + s * BAR_H))
+    xc = (x0 + x1) / 2
+    near, far = edge + s * PAD_EDGE, edge + s * (PAD_EDGE + PAD[1])
+    pad = kit.rect(cell, "Metal1", xc - PAD[0] / 2, min(near, far), xc + PAD[0] / 2, max(near, far))
     if via:
-        d = kit.V_W + kit.V_S
-        for dx in (-d / 2, d / 2):
-            for dy in ((k - (GATE_VIAS - 1) / 2) * d for k in range(GATE_VIAS)):
-                kit.rect(cell, "Via1", xc + dx - kit.V_W / 2, yc + dy - kit.V_W / 2,
-                         xc + dx + kit.V_W / 2, yc + dy + kit.V_W / 2)
-    return xc, yc, m1
+        yc = (near + far) / 2
+        for dx in (-VIA_PITCH / 2, VIA_PITCH / 2):
+            for k in range(4):
+                kit.cut(cell, "Via1", xc + dx, yc + (k - 1.5) * VIA_PITCH)
+    return pad
 
 
 def build():
-    main = kit.pcell("nmos", **MAIN)
-    dummy = kit.pcell("nmos", **DUMMY)
-    mg = kit.mos_geometry(main)
-    dg = kit.mos_geometry(dummy)
-    act_w = mg.active[2] - mg.active[0]
-    act_h = mg.active[3] - mg.active[1]
-    dum_w = dg.active[2] - dg.active[0]
-    assert len(mg.gates) == 2 * len(PATTERN) and abs(act_h - 6.0) < 1e-6
-
-    # ------------------------------------------------------------- frame
-    # y: Activ at 0..6; buses, ring and straps symmetric about y = 3
-    x_dl = RING + RING_GAP                        # left dummy Activ
-    x_m = x_dl + dum_w + DUMMY_GAP                # main Activ
-    x_dr = x_m + act_w + DUMMY_GAP                # right dummy Activ
-    width = kit.snap(x_dr + dum_w + RING_GAP + RING)
-    tp_bus = (act_h + BUS_GAP, act_h + BUS_GAP + BUS)
-    tn_bus = (-BUS_GAP - BUS, -BUS_GAP)
-    y_top = kit.snap(tp_bus[1] + RING_BUS_GAP + RING)
-    y_bot = kit.snap(act_h - y_top)
-
+    main, dummy = kit.pcell("nmos", **MAIN), kit.pcell("nmos", **DUMMY)
+    assert kit.mos_geometry(main).active == (0.0, 0.0, 98.22, 3.0)
     cell = kit.gdstk.Cell("vco_pair_core")
-    cell.add(kit.gdstk.Reference(main, (x_m, 0)))
-    cell.add(kit.gdstk.Reference(dummy, (x_dl, 0)))
-    cell.add(kit.gdstk.Reference(dummy, (x_dr, 0)))
-
-    def sx(b, x0):
-        return (b[0] + x0, b[1], b[2] + x0, b[3])
-
-    strips = [sx(s, x_m) for s in mg.strips]
-    gates = [sx(g, x_m) for g in mg.gates]
+    for pc, x in ((dummy, X_DL), (main, X_M), (dummy, X_DR)):
+        kit.place(cell, pc, x, 0.0)
 
     # ------------------------------------------------------------- sources to TAIL
-    for s in strips[0::2]:
-        xc = (s[0] + s[2]) / 2
-        kit.rect(cell, "Metal1", xc - STRIP_W / 2, TAIL_Y0, xc + STRIP_W / 2, TAIL_Y1)
-        kit.rect(cell, "Metal2", xc - M2_W / 2, TAIL_Y0, xc + M2_W / 2, TAIL_Y1)
-        kit.via_column(cell, "Via1", xc, TAIL_Y0, TAIL_Y1)
-        kit.via_column(cell, "Via2", xc, TAIL_Y0, TAIL_Y1)
-    kit.rect(cell, "Metal3", 0, TAIL_Y0, x_m + act_w, TAIL_Y1)          # bus, exit at the left end
+    for k in range(0, 2 * len(PATTERN) + 1, 2):
+        x = X_M + S0 + k * PITCH
+        kit.rect(cell, "Metal1", x - STRIP_W / 2, TAIL[0], x + STRIP_W / 2, TAIL[1])
+        kit.rect(cell, "Metal2", x - M2_W / 2, TAIL[0], x + M2_W / 2, TAIL[1])
+        kit.via_column(cell, "Via1", x, *TAIL)
+        kit.via_column(cell, "Via2", x, *TAIL)
+    kit.rect(cell, "Metal3", X_M, TAIL[0], X_M + 98.22, TAIL[1])         # bus
+    kit.rect(cell, "Metal3", 0.0, TAIL[0], X_M, TAIL[1])                 # exit to the tail
 
     # ------------------------------------------------------------- drains and gates
     for u, dev in enumerate(PATTERN):
-        d = strips[2 * u + 1]
-        xc = (d[0] + d[2]) / 2
-        g0, g1 = gates[2 * u], gates[2 * u + 1]
-        if dev == "A":                                    # drain up to TP, gate down to TN
-            y0 = DRAIN_REACH
-            kit.rect(cell, "Metal1", xc - STRIP_W / 2, y0, xc + STRIP_W / 2, act_h)
-            kit.via_column(cell, "Via1", xc, y0, act_h - V_END * 2)
-            kit.rect(cell, "Metal2", xc - M2_W / 2, y0, xc + M2_W / 2, tp_bus[0])
-            gx, gy, _ = _gate(cell, g0, g1, 0.0, down=True)
-            kit.rect(cell, "Metal2", gx - M2_W / 2, tn_bus[1], gx + M2_W / 2, gy + kit.V_W / 2 + V_END)
-        else:                                             # drain down to TN, gate up to TP
-            y1 = act_h - DRAIN_REACH
-            kit.rect(cell, "Metal1", xc - STRIP_W / 2, 0, xc + STRIP_W / 2, y1)
-            kit.via_column(cell, "Via1", xc, V_END * 2, y1)
-            kit.rect(cell, "Metal2", xc - M2_W / 2, tn_bus[1], xc + M2_W / 2, y1)
-            gx, gy, _ = _gate(cell, g0, g1, act_h, down=False)
-            kit.rect(cell, "Metal2", gx - M2_W / 2, gy - kit.V_W / 2 - V_END, gx + M2_W / 2, tp_bus[0])
+        x = X_M + S0 + (2 * u + 1) * PITCH
+        g0, g1 = X_M + G0 + 2 * u * PITCH, X_M + G0 + (2 * u + 1) * PITCH + kit.GAT_W
+        vias, m2 = (A_VIAS, (A_VIAS[0], TP_PLATE[0])) if dev == "A" else (B_VIAS, (TN_PLATE[1], B_VIAS[1]))
+        kit.rect(cell, "Metal1", x - STRIP_W / 2, max(vias[0] - 0.05, ACT[0]), x + STRIP_W / 2,
+                 min(vias[1] + 0.05, ACT[1]))
+        kit.via_column(cell, "Via1", x, *vias)
+        kit.rect(cell, "Metal2", x - M2_W / 2, m2[0], x + M2_W / 2, m2[1])
+        _gate(cell, g0, g1, down=dev == "A")                              # A's gate to TN, below
 
     # ------------------------------------------------------------- TP and TN
-    # Every metal from Metal2 to TopMetal2 over each bus and on over the drain vias and
-    # gate pads of its side, full via arrays along the whole length, open at both ends:
-    # the wiring loss stays under 5% of Rp.
-    tp_plate = (act_h - V_END * 2 - DRAIN_VIA, tp_bus[1])
-    tn_plate = (tn_bus[0], V_END * 2 + DRAIN_VIA)
-    kit.via_stack(cell, "Metal2", "TopMetal2", 0, tp_plate[0], width, tp_plate[1])
-    kit.via_stack(cell, "Metal2", "TopMetal2", 0, tn_plate[0], width, tn_plate[1])
+    # Every metal from Metal2 to TopMetal2, full via arrays, the whole length; the top metals
+    # stop TM2.b short of the middle.
+    for lo, hi, top in ((TN_PLATE[0], TN_PLATE[1], TN_TOP), (TP_PLATE[0], TP_PLATE[1], TP_TOP)):
+        kit.via_stack(cell, "Metal2", "Metal5", 0.0, lo, W, hi)
+        kit.via_stack(cell, "Metal5", "TopMetal2", 0.0, top[0], W, top[1])
 
-    # ------------------------------------------------------------- dummies and ties
-    ring = kit.ptap_ring(cell, 0, y_bot, width, y_top, RING)
-    for x0, down in ((x_dl, True), (x_dr, False)):        # left gate below, right above
-        ds = [sx(s, x0) for s in dg.strips]
-        dgt = [sx(g, x0) for g in dg.gates]
-        y_act = 0.0 if down else act_h
-        gx, gy, m1 = _gate(cell, dgt[0], dgt[-1], y_act, down, via=False)
-        if down:
-            kit.rect(cell, "Metal1", RING / 2, m1[1], m1[2], m1[3])
-        else:
-            kit.rect(cell, "Metal1", m1[0], m1[1], width - RING / 2, m1[3])
-        for s in ds:
-            if down:
-                kit.rect(cell, "Metal1", s[0], s[3] - 0.1, s[2], y_top - RING / 2)
-            else:
-                kit.rect(cell, "Metal1", s[0], y_bot + RING / 2, s[2], s[1] + 0.1)
+    # ------------------------------------------------------------- dummies and ring
+    kit.ptap_ring(cell, 0.0, RING[0], W, RING[1], 0.5)
+    left = _gate(cell, X_DL + G0, X_DL + G0 + PITCH + kit.GAT_W, down=True, via=False)
+    kit.rect(cell, "Metal1", 0.25, left[1], left[2], left[3])            # gate to the ring
+    right = _gate(cell, X_DR + G0, X_DR + G0 + PITCH + kit.GAT_W, down=False, via=False)
+    kit.rect(cell, "Metal1", right[0], right[1], W - 0.25, right[3])
+    for k in range(3):                                                   # strips to the far ring
+        x = X_DL + S0 + k * PITCH
+        kit.rect(cell, "Metal1", x - 0.08, ACT[1] - 0.1, x + 0.08, RING[1] - 0.25)
+        x = X_DR + S0 + k * PITCH
+        kit.rect(cell, "Metal1", x - 0.08, RING[0] + 0.25, x + 0.08, ACT[0] + 0.1)
 
-    # ------------------------------------------------------------- group, turned a quarter
-    # Turned 90 degrees: the buses run vertically, TP on the left under the bank's TP
-    # spine, TN on the right, TAIL exits at the bottom on the axis.
-    h = y_top - y_bot
+    # ------------------------------------------------------------- turned a quarter
+    # (x, y) -> (8.10 - y, x): TP's plate at x 0.5 to 5.9, TN's at 7.3 to 12.7, axis at 6.6.
+    h = RING[1] - RING[0]
     turned = kit.gdstk.Cell("vco_pair_group")
-    turned.add(kit.gdstk.Reference(cell, (y_top, 0), rotation=math.pi / 2))
-    g = kit.Group(turned, {}, (0.0, 0.0, h, width))
-
-    def turn(b):                                          # (x, y) -> (y_top - y, x)
-        return (y_top - b[3], b[0], y_top - b[1], b[2])
-
-    for name, bus in (("TP", tp_plate), ("TN", tn_plate)):
+    kit.place(turned, cell, RING[1], 0.0, rotation=math.pi / 2)
+    g = kit.Group(turned, (0.0, 0.0, h, W))
+    for name, (y0, y1) in (("TP", TP_TOP), ("TN", TN_TOP)):
         for metal in ("TopMetal1", "TopMetal2"):
-            g.add_pin(name, metal, turn((0, bus[0], width, bus[1])))
-    g.add_pin("TAIL", "Metal3", turn((0, TAIL_Y0, x_m, TAIL_Y1)))
-    g.add_pin("VSS", "Metal1", turn(ring[2]))                # ends of the turned ring
-    g.add_pin("VSS", "Metal1", turn(ring[3]))
+            g.add_pin(name, metal, (RING[1] - y1, 0.0, RING[1] - y0, W))
+    g.add_pin("TAIL", "Metal3", (RING[1] - TAIL[1], 0.0, RING[1] - TAIL[0], X_M))
+    g.add_pin("VSS", "Metal1", (0.0, 0.0, 0.5, W))                       # both ring sides
+    g.add_pin("VSS", "Metal1", (h - 0.5, 0.0, h, W))
     return g
 
 
