@@ -27,12 +27,19 @@ XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
 CLP    outp  0     200f                                                 ; mixer LO port
 CLN    outn  0     200f
 IKICK  xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)                    ; 0.6 pC kick
-.save v(xdut.tp) v(xdut.tn) v(outp) v(outn)
+.save v(xdut.tp) v(xdut.tn) v(outp) v(outn) v(xdut.nbias)
+
+*------------------------------------------------------------------- NBIAS hold
+RHOLD  ibias xdut.nbias 3k                                              ; settles in ~10 ns
+
+* RHOLD holds NBIAS's DC at IBIAS, the gate filter's settled state with the tank running,
+* as startup.sp does for its final value (design review J8); it carries no DC current.
 
 .control
 set num_threads=1
 let vmin = 1e30
 let emax = 0
+let offmax = 0
 foreach c 0 7
   if $c eq 0
     alterparam vt = 1.08
@@ -48,6 +55,8 @@ foreach c 0 7
   meas tran vopp pp vo from=30n to=40n
   meas tran vkpp pp vk from=30n to=40n
   meas tran vodc avg v(outp) from=30n to=40n
+  meas tran nbh avg v(xdut.nbias) from=30n to=40n
+  let nboff = (nbh - v(xdut.nbias)[0]) * 1e3
   meas tran vhi max v(outp) from=30n to=40n
   meas tran vlo min v(outp) from=30n to=40n
   let l20 = vlo + 0.2 * (vhi - vlo)
@@ -83,8 +92,10 @@ foreach c 0 7
   echo "slew_up_v_ns_code$c = $&slew_up"
   echo "slew_dn_v_ns_code$c = $&slew_dn"
   echo "edge_ratio_code$c = $&edge_ratio"
+  echo "nbias_offset_mv_code$c = $&nboff"
   set vpp = "$&vout_mvpp"
   set er = "$&edge_ratio"
+  set off_s = "$&nboff"
   destroy all
   if $vpp < vmin
     let vmin = $vpp
@@ -92,8 +103,12 @@ foreach c 0 7
   if $er > emax
     let emax = $er
   end
+  if abs($off_s) > abs(offmax)
+    let offmax = $off_s
+  end
 end
 echo "vout_mvpp = $&vmin"
 echo "edge_ratio = $&emax"
+echo "nbias_offset_mv = $&offmax"
 .endc
 .end

@@ -29,12 +29,18 @@ CLP    outp  0     200f                                                 ; mixer 
 CLN    outn  0     200f
 IKICK  xdut.tn xdut.tp pwl(0 0 5p 30m 20p 30m 25p 0)                    ; 0.6 pC kick
 
+*------------------------------------------------------------------- NBIAS hold
+RHOLD  ibias xdut.nbias 3k                                              ; settles in ~10 ns
+
 * The drivers draw from their own supply, so the row counts the macro and its reference.
+* RHOLD holds NBIAS's DC at IBIAS, the gate filter's settled state with the tank running,
+* as startup.sp does for its final value (design review J8); it carries no DC current.
 
 .control
 set num_threads=1
-save vdd#branch xdut.tp xdut.tn
+save vdd#branch xdut.tp xdut.tn xdut.nbias
 let pmax = 0
+let offmax = 0
 foreach c 0 7
   if $c eq 0
     alterparam bv = 0
@@ -45,17 +51,25 @@ foreach c 0 7
   tran 4p 40n 0 4p
   meas tran idd avg vdd#branch from=30n to=40n
   meas tran vkpp pp v(xdut.tp) from=30n to=40n
+  meas tran nbh avg v(xdut.nbias) from=30n to=40n
+  let nboff = (nbh - v(xdut.nbias)[0]) * 1e3
   let vsup = @vdd[dc]
   let p = -idd * vsup * 1e3
   let vtank = vkpp
   set p_s = "$&p"
   echo "p_code{$c}_mw = $&p"
   echo "vtp_pp_code{$c}_v = $&vtank"
+  echo "nbias_offset_mv_code{$c} = $&nboff"
+  set off_s = "$&nboff"
   destroy all
   if $p_s > pmax
     let pmax = $p_s
   end
+  if abs($off_s) > abs(offmax)
+    let offmax = $off_s
+  end
 end
 echo "p_mw = $&pmax"
+echo "nbias_offset_mv = $&offmax"
 .endc
 .end

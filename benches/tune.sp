@@ -29,10 +29,15 @@ XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
 CLP    outp  0     200f                                                 ; mixer LO port
 CLN    outn  0     200f
 IKICK  xdut.tn xdut.tp dc 0 ac 1 pwl(0 0 5p 30m 20p 30m 25p 0)          ; 0.6 pC kick, AC probe
-.save v(xdut.tp) v(xdut.tn) v(vtune)
+.save v(xdut.tp) v(xdut.tn) v(vtune) v(xdut.nbias)
+
+*------------------------------------------------------------------- NBIAS hold
+RHOLD  ibias xdut.nbias 3k                                              ; settles in ~10 ns
 
 * A .ic on TP/TN would drive ~75 mA through the coil (it shorts TP to TN at DC), so a
 * 20 ps charge kick near the final swing starts each point.
+* RHOLD holds NBIAS's DC at IBIAS, the gate filter's settled state with the tank running,
+* as startup.sp does for its final value (design review J8); it carries no DC current.
 
 .control
 set num_threads=1
@@ -72,6 +77,7 @@ let amp_max = 0
 let amp_min = 1e30
 let ox_max = 0
 let rip_max = 0
+let offmax = 0
 let code = 0
 while code < 8
   let b0 = code % 2
@@ -97,6 +103,9 @@ while code < 8
     let ox = v(xdut.tn) - v(vtune)
     meas tran oxn max ox from=20n to=30n
     meas tran vtpp pp v(vtune) from=20n to=30n
+    meas tran nbh avg v(xdut.nbias) from=20n to=30n
+    let nboff = (nbh - v(xdut.nbias)[0]) * 1e3
+    set off_s = "$&nboff"
     let apk = vdpp / 2 * 1e3
     let oxm = oxp
     if oxn > oxm
@@ -107,6 +116,7 @@ while code < 8
     let rip = vtpp * 1e3
     set rip_s = "$&rip"
     echo "oxide_v_code{$&code}_vt{$&k} = $&oxm"
+    echo "nbias_offset_mv_code{$&code}_vt{$&k} = $off_s"
     destroy all
     if $apk_s > amp_max
       let amp_max = $apk_s
@@ -119,6 +129,9 @@ while code < 8
     end
     if $rip_s > rip_max
       let rip_max = $rip_s
+    end
+    if abs($off_s) > abs(offmax)
+      let offmax = $off_s
     end
     if k eq 0
       let flo[code] = $fval
@@ -174,6 +187,7 @@ echo "amp_max_mv = $&amp_max"
 echo "amp_min_mv = $&amp_min"
 echo "peak_var_oxide_v = $&ox_max"
 echo "vtune_ripple_mvpp = $&rip_max"
+echo "nbias_offset_mv = $&offmax"
 echo "f_low_ghz = $&f_low_ghz"
 echo "f_high_ghz = $&f_high_ghz"
 echo "overlap_min_mhz = $&overlap_min_mhz"
