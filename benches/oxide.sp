@@ -1,4 +1,4 @@
-rufwakevco oxide: peak thin-oxide voltages with the core at the deck's top level
+rufwakevco oxide: peak thin-oxide voltages with the core at the deck's top level, codes 0, 5, 7
 *==============================================================================
 * oxide.sp                  Thin-oxide stress, bank switches and varactor
 *==============================================================================
@@ -30,13 +30,26 @@ XOS    en    boost vdd   0     vco_oneshot
 XBUF   tp    tn    outp  outn  nbias en    vdd   0     vco_buf
 XWP    tp    0     ddnwpsub  w=24.7u  l=3.12u
 XWN    tn    0     ddnwpsub  w=24.7u  l=3.12u
+CWLTP  tp    0     3.2f                                                 ; wire loads of ip/rufwakevco.spice
+CWLTN  tn    0     3.2f
+CWBTP  tp    0     2.8f
+CWBTN  tn    0     2.8f
+CWOP   outp  0     7.5f
+CWON   outn  0     7.5f
+CWBST  boost 0     3.7f
+CWNB   nbias 0     4.5f
 CLP    outp  0     200f                                                 ; mixer LO port
 CLN    outn  0     200f
 IKICK  tn    tp    pwl(0 0 5p 30m 20p 30m 25p 0)                        ; 0.6 pC, near the final swing
 
+*------------------------------------------------------------------- NBIAS hold
+RHOLD  ibias nbias 3k                                                   ; settles in ~10 ns
+
 * vco_core sits at this deck's top level, so that the switch nodes inside it keep a name
 * that the extracted, flat core also has (design review D5). Only the B0 unit's nodes keep
 * one: the units of a bit are alike, so LVS names none of theirs. B0 is off at code 0.
+* RHOLD holds NBIAS's DC at IBIAS, the gate filter's settled state with the tank running,
+* as startup.sp does for its final value (design review J8); it carries no DC current.
 
 .control
 set num_threads=1
@@ -44,7 +57,8 @@ let sw_vgd = 0
 let sw_vgs = 0
 let var_ox = 0
 let pair_vgs = 0
-foreach c 0 5
+let offmax = 0
+foreach c 0 5 7
   let b0 = $c % 2
   let b1 = floor($c / 2) % 2
   let b2 = floor($c / 4) % 2
@@ -52,7 +66,7 @@ foreach c 0 5
   alterparam b1v = $&b1
   alterparam b2v = $&b2
   reset
-  save tp tn vtune b0 b1 b2 xcore.tail xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn
+  save tp tn vtune b0 b1 b2 nbias xcore.tail xcore.xbank.xs0a.mp xcore.xbank.xs0a.mn
   tran 4p 30n 0 4p
   *------------------------------------------------------------------- B0 switch, when off
   let gd = 0
@@ -77,6 +91,8 @@ foreach c 0 5
   meas tran oxn max x from=20n to=30n
   let x = v(tn) - v(xcore.tail)
   meas tran pgs max x from=20n to=30n
+  meas tran nbh avg v(nbias) from=20n to=30n
+  let nboff = (nbh - v(nbias)[0]) * 1e3
   let ox = oxp
   if oxn > ox
     let ox = oxn
@@ -85,6 +101,10 @@ foreach c 0 5
   echo "sw_vgs_v_code$c = $&gs"
   echo "var_oxide_v_code$c = $&ox"
   echo "pair_vgs_v_code$c = $&pgs"
+  echo "nbias_offset_mv_code$c = $&nboff"
+  if abs(nboff) > abs(offmax)
+    let offmax = nboff
+  end
   if gd > sw_vgd
     let sw_vgd = gd
   end
@@ -102,5 +122,6 @@ echo "peak_sw_vgd_v = $&sw_vgd"
 echo "peak_sw_vgs_v = $&sw_vgs"
 echo "peak_var_oxide_v = $&var_ox"
 echo "peak_pair_vgs_v = $&pair_vgs"
+echo "nbias_offset_mv = $&offmax"
 .endc
 .end
