@@ -80,7 +80,7 @@ def test_wakeup_passes(tmp_path):
     assert figs["final_mv"] == pytest.approx(AF * 1e3, rel=0.01)
     assert figs["t_settle_ns"] == pytest.approx(TAU * math.log(10) * 1e9, abs=1.0)
     assert figs["f_ghz"] == pytest.approx(F / 1e9, rel=1e-5)
-    assert figs["range_margin_mhz"] == pytest.approx(min(2350 - 2289.04, 2398.74 - 2350), abs=0.1)
+    assert figs["vtune_headroom_mhz"] == pytest.approx(min(2350 - 2289.04, 2398.74 - 2350), abs=0.1)
 
 
 def test_tank_outside_its_range_is_a_failure(tmp_path):

@@ -202,7 +202,9 @@ def judge(d, twake, lo, hi, corner):
                 f_ghz = (len(zc) - 1) / (zc[-1] - zc[0]) / 1e9
                 out.append(("f_ghz", f_ghz))
                 out.append(("periods", len(zc) - 1))
-                out.append(("range_margin_mhz", min(f_ghz - lo, hi - f_ghz) * 1e3))
+                # VTUNE's headroom within the written code: the woken frequency to the nearer
+                # end of that code's range; the B checks above carry the code (review J9)
+                out.append(("vtune_headroom_mhz", min(f_ghz - lo, hi - f_ghz) * 1e3))
                 expect(lo <= f_ghz <= hi, f"{f_ghz:.4f} GHz is outside code {CODE}'s range "
                                           f"{lo:.4f} to {hi:.4f} GHz at {corner}")
     return out, failures, checks
