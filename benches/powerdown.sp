@@ -1,4 +1,4 @@
-rufwakevco power-down: supply current with EN low, IBIAS 0, B = 111, VTUNE 1.08 V
+rufwakevco power-down: supply current with EN low, IBIAS 0, B = 111, VTUNE 1.08 V; then IBIAS left on
 *==============================================================================
 * powerdown.sp              Power-down current, each path apart
 *==============================================================================
@@ -6,7 +6,8 @@ rufwakevco power-down: supply current with EN low, IBIAS 0, B = 111, VTUNE 1.08 
 
 *------------------------------------------------------------------- supply, reference
 VDD    vdd   0     {vdd}
-IREF   vdd   ibias 0                                                    ; sleeps with the VCO
+VPIN   vdd   vddm  0                                                    ; the macro's VDD pin
+IREF   vdd   ibias 0                                                    ; sleeps with the VCO; 50u in case 2
 
 *------------------------------------------------------------------- drivers
 VDRV   vdrv  0     {vdd}                                                ; the receiver's logic supply
@@ -21,7 +22,7 @@ RLF    vtsrc vtune 10k                                                  ; loop f
 CLF    vtune 0     10p
 
 *------------------------------------------------------------------- macro, load
-XDUT   vdd   0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
+XDUT   vddm  0     en    b2    b1    b0    vtune ibias outp  outn  rufwakevco
 CLP    outp  0     200f
 CLN    outn  0     200f
 
@@ -54,8 +55,15 @@ XC_BUF tp_buf tn_buf outpc outnc nbiasc en vdd_buf 0 vco_buf
 CLPC outpc 0 200f
 CLNC outnc 0 200f
 
+* Case 2 leaves IBIAS on at 50 uA with EN low, which the datasheet forbids (design review J12,
+* K11): XSNK sinks it. It prints the VDD pin's current and writes every node voltage for
+* benches/measure/powerdown.py, which prints the macro's highest.
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+*------------------------------------------------------------------- case 1: IBIAS 0
 tran 10n 20u
 meas tran idd avg vdd#branch from=10u to=20u
 meas tran icopy avg vddc#branch from=10u to=20u
@@ -91,5 +99,17 @@ echo "pd_bank_na = $&pd_bank_na"
 echo "pd_oneshot_na = $&pd_oneshot_na"
 echo "pd_buf_na = $&pd_buf_na"
 echo "pd_coil_sub_na = $&pd_coil_sub_na"
+*------------------------------------------------------------------- case 2: IBIAS on
+destroy all
+alter iref dc = 50u
+tran 400n 20u
+meas tran ipin avg vpin#branch from=10u to=20u
+meas tran vib avg v(ibias) from=10u to=20u
+let pd_ibias_on_idd_ua = ipin * 1e6
+let pd_ibias_on_vibias_mv = vib * 1e3
+echo "pd_ibias_on_idd_ua = $&pd_ibias_on_idd_ua"
+echo "pd_ibias_on_vibias_mv = $&pd_ibias_on_vibias_mv"
+wrdata pd_ibias_on.txt allv
+echo "# end 20u" >> pd_ibias_on.txt
 .endc
 .end
