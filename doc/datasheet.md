@@ -339,6 +339,17 @@ bench's copy of the macro built from the blocks' schematics, 0.224 uA at the fas
 splits it: the buffer's sinks carry 91 nA, the pair 69 nA, the tail 28 nA, the one-shot 24 nA
 and the bank 13 nA.
 
+The reference current must be off while EN is low: the receiver's bias generator sleeps with
+the VCO, and the power-down figures above are taken with IBIAS at 0 A. It may wake ahead of
+EN, so that IBIAS has settled when EN rises (section 3.1). While IBIAS flows with EN low, the
+macro sinks it to VSS through a 2 um switch that EN low holds on: the IBIAS pin sits at
+16.7 mV at tt and 16.8 mV at the fast corner, the VDD pin draws 0.2126 uA at the fast corner
+(0.2125 uA with IBIAS off), and no node of the macro rises above VDD, 1.32 V at the fast
+corner against the kit's 1.65 V oxide limit (powerdown bench, case 2 with IBIAS at 50 uA,
+extracted layout, signoff sim at tt and fast on commit dd6af36; row powerdown_ibias_on_node).
+The 50 uA then runs from the supply through the generator, 25 times the 2 uA power-down
+limit, so a reference left on breaks the power-down row, not the macro.
+
 Enabled, the supply power after the one-shot is 3.15 mW at code 0 and 3.61 mW at code 7 at tt,
 reference current included (run L, power bench, extracted layout).
 
