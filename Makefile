@@ -91,7 +91,11 @@ rc-loss: layout rtl
 	PYTHON=$(PYTHON) bash benches/rc_loss.sh
 
 # Design review F1 to F3: run A's six corner crossings on the current design, extracted.
+# J13: the coil's inductance (L1, L2 of the sizer's pi-model) at -3% and +3%, tune at the
+# coverage corners, each sign on a copy of the tree with ip/vco_coil.spice scaled; two at a time.
 CROSSINGS := slow_cmin: fast_cmax: slow:temp=85 fast:temp=-40 fast:vdd=1.08 slow:vdd=1.32
+COIL_PCT := -3 +3
+COIL_CORNERS := slow_cmin fast_cmax
 crossings: extract
 	mkdir -p build/records/crossings
 	pids=""; for x in $(CROSSINGS); do \
@@ -99,6 +103,20 @@ crossings: extract
 	  signoff sim signoff/rufwakevco.toml tune loopgain oxide startup buffer powerdown -j 2 \
 	    --corner $$c $${a:+--at $$a} --samples 0 --out build/records/crossings/$$n \
 	    > build/records/crossings/$$n.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for p in $(COIL_PCT); do \
+	  tree=build/records/coil$${p}pct; rm -rf $$tree; mkdir -p $$tree/build; \
+	  git ls-files -z | rsync -a --from0 --files-from=- . $$tree/ || exit 1; \
+	  cp -r build/layout build/extracted $$tree/build/ || exit 1; \
+	  awk -v p=$$p '$$1 ~ /^L[12]$$/ && $$4 ~ /n$$/ { v = substr($$4, 1, length($$4) - 1) * (1 + p / 100); \
+	      i = index($$0, $$4); $$0 = substr($$0, 1, i - 1) sprintf("%.6gn", v) substr($$0, i + length($$4)); n++ } \
+	    { print } END { exit n != 2 }' ip/vco_coil.spice > $$tree/ip/vco_coil.spice \
+	    || { echo "crossings: L1 and L2 not found in ip/vco_coil.spice"; exit 1; }; \
+	  cpids=""; for c in $(COIL_CORNERS); do \
+	    n=coil$${p}pct_$$c; \
+	    ( cd $$tree && signoff sim signoff/rufwakevco.toml tune --corner $$c --samples 0 \
+	        --out $(CURDIR)/build/records/crossings/$$n ) > build/records/crossings/$$n.log 2>&1 & cpids="$$cpids $$!"; \
+	  done; wait $$cpids; \
 	done; wait $$pids
 	set -o pipefail; $(PYTHON) benches/measure/crossings.py build/records/crossings | tee build/records/crossings.txt
 

@@ -3,8 +3,9 @@
 # ==============================================================================
 # Two crossings with figures written for the test; fast_temp-40 prints startup three times
 # and buffer_swing twice, so its cells are the worst (25.0 ns, the largest; 780.0 mVpp, the
-# least). Then the same files with a value that is not finite or cut short, each of which
-# must fail.
+# least). Two runs of the coil allowance (coil-3pct_slow_cmin, coil+3pct_fast_cmax) go to
+# their own table, each coverage figure against its limit. Then the same files with a value
+# that is not finite or cut short, each of which must fail.
 import os
 import re
 import shutil
@@ -83,3 +84,58 @@ def test_a_file_without_its_header_fails(tmp_path):
     p, rows = run(folder)
     assert p.returncode == 1 and not rows
     assert re.search(r"header", p.stderr)
+
+
+# ------------------------------------------------------------------- coil allowance
+def coil_rows(p):
+    """The coil table's rows, by their first cell."""
+    text = p.stdout[p.stdout.index("| coil allowance |"):]
+    rows = {}
+    for line in text.splitlines():
+        cells = [c.strip() for c in line.strip("|").split("|")]
+        if cells and not cells[0].startswith("---"):
+            rows[cells[0]] = cells[1:]
+    return rows
+
+
+def test_coil_table_against_the_limits():
+    p, _ = run(CASES)
+    assert p.returncode == 0, p.stderr
+    rows = coil_rows(p)
+    head = rows["coil allowance"]
+    assert head[:3] == ["coverage_low <= 2.35 GHz", "coverage_high >= 2.45 GHz",
+                        "coverage_overlap >= 0 MHz"]
+    low = dict(zip(head, rows["coil-3pct_slow_cmin"]))
+    high = dict(zip(head, rows["coil+3pct_fast_cmax"]))
+    assert low["coverage_low <= 2.35 GHz"] == "2.3313 (met by 18.7 MHz)"
+    assert high["coverage_high >= 2.45 GHz"] == "2.4707 (met by 20.7 MHz)"
+    assert high["coverage_overlap >= 0 MHz"] == "29.6 (met by 29.6 MHz)"
+    main = p.stdout[:p.stdout.index("| coil allowance |")]
+    assert "fast_temp-40" not in rows and "coil" not in main
+
+
+def test_coil_miss_is_printed(tmp_path):
+    folder, path = values(tmp_path, "coil+3pct_fast_cmax")
+    path.write_text(path.read_text().replace("2.4707", "2.4400"))
+    p, _ = run(folder)
+    assert p.returncode == 0, p.stderr
+    high = dict(zip(coil_rows(p)["coil allowance"], coil_rows(p)["coil+3pct_fast_cmax"]))
+    assert high["coverage_high >= 2.45 GHz"] == "2.4400 (MISSED by 10.0 MHz)"
+
+
+def test_coil_run_without_a_coverage_figure_fails(tmp_path):
+    folder, path = values(tmp_path, "coil-3pct_slow_cmin")
+    path.write_text("".join(l for l in path.read_text().splitlines(True)
+                            if not l.startswith("coverage_overlap")))
+    p, _ = run(folder)
+    assert p.returncode == 1
+    assert "not measured" in coil_rows(p)["coil-3pct_slow_cmin"]
+
+
+def test_only_coil_runs_fail(tmp_path):
+    folder = tmp_path / "c"
+    os.makedirs(folder)
+    shutil.copytree(os.path.join(CASES, "coil-3pct_slow_cmin"), folder / "coil-3pct_slow_cmin")
+    p, _ = run(folder)
+    assert p.returncode == 1
+    assert "no corner crossings" in p.stderr
