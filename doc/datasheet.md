@@ -406,6 +406,28 @@ its coils, fitted on the square coil, so the octagonal coil is the check. On the
 the search used 362 model evaluations, where exhaustive enumeration examined 1.4e9 grid coils
 and reached the same Q (`make sizer-bench`, commit 0553f49).
 
+The sizer's pi-model is the one view of the coil: no field solver has been run on it. Against
+a field solver's fitted model of a larger three-turn octagon on this kit's TopMetal2, held out
+from the sizer's calibration (design review J13), the sizer's Wheeler inductance was within 1%
+and its effective inductance at 2.4 GHz 6% high. The coverage therefore carries an allowance
+of -3% and +3% on the coil's inductance; 3% of inductance moves the frequency by about 1.5%,
+some 36 MHz. `make crossings` runs the tune bench at the two coverage corners on copies of the
+design with the pi-model's L1 and L2 scaled, and the coverage holds at all four points. The
+following table gives them (tune bench, extracted layout, `make crossings` on commit 6a85fa8).
+
+| coil inductance | corner | coverage_low (GHz), <= 2.35 | coverage_high (GHz), >= 2.45 | coverage_overlap (MHz), >= 0 |
+|---|---|---|---|---|
+| -3% | slow_cmin | 2.3307 | 2.7069 | 91.7 |
+| -3% | fast_cmax | 2.2048 | 2.5497 | 34.0 |
+| +3% | slow_cmin | 2.2626 | 2.6271 | 87.7 |
+| +3% | fast_cmax | 2.1377 | 2.4711 | 31.7 |
+
+The least margins are 19.3 MHz at the low end (-3%, slow_cmin) and 21.1 MHz at the high end
+(+3%, fast_cmax). The allowance does not reach an error as large as the held-out coil's 6%: at
+-6% the slow_cmin point's lowest frequency is 2.3670 GHz, 17.0 MHz above the 2.35 GHz limit
+(tune bench, the same copy with L1 and L2 at 0.94, commit 6a85fa8). A field-solver check of
+this coil is later work.
+
 ## 10. Layout
 
 vco_core is drawn by layout/vco_core.py with the kit's PCells and measures 111.66 um x
