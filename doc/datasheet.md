@@ -339,6 +339,17 @@ bench's copy of the macro built from the blocks' schematics, 0.224 uA at the fas
 splits it: the buffer's sinks carry 91 nA, the pair 69 nA, the tail 28 nA, the one-shot 24 nA
 and the bank 13 nA.
 
+The reference current must be off while EN is low: the receiver's bias generator sleeps with
+the VCO, and the power-down figures above are taken with IBIAS at 0 A. It may wake ahead of
+EN, so that IBIAS has settled when EN rises (section 3.1). While IBIAS flows with EN low, the
+macro sinks it to VSS through a 2 um switch that EN low holds on: the IBIAS pin sits at
+16.7 mV at tt and 16.8 mV at the fast corner, the VDD pin draws 0.2126 uA at the fast corner
+(0.2125 uA with IBIAS off), and no node of the macro rises above VDD, 1.32 V at the fast
+corner against the kit's 1.65 V oxide limit (powerdown bench, case 2 with IBIAS at 50 uA,
+extracted layout, signoff sim at tt and fast on commit dd6af36; row powerdown_ibias_on_node).
+The 50 uA then runs from the supply through the generator, 25 times the 2 uA power-down
+limit, so a reference left on breaks the power-down row, not the macro.
+
 Enabled, the supply power after the one-shot is 3.15 mW at code 0 and 3.61 mW at code 7 at tt,
 reference current included (run L, power bench, extracted layout).
 
@@ -394,6 +405,28 @@ The study's Table 1 gives no conductor thickness; the calibration assumes 1.20 u
 its coils, fitted on the square coil, so the octagonal coil is the check. On the design case
 the search used 362 model evaluations, where exhaustive enumeration examined 1.4e9 grid coils
 and reached the same Q (`make sizer-bench`, commit 0553f49).
+
+The sizer's pi-model is the one view of the coil: no field solver has been run on it. Against
+a field solver's fitted model of a larger three-turn octagon on this kit's TopMetal2, held out
+from the sizer's calibration (design review J13), the sizer's Wheeler inductance was within 1%
+and its effective inductance at 2.4 GHz 6% high. The coverage therefore carries an allowance
+of -3% and +3% on the coil's inductance; 3% of inductance moves the frequency by about 1.5%,
+some 36 MHz. `make crossings` runs the tune bench at the two coverage corners on copies of the
+design with the pi-model's L1 and L2 scaled, and the coverage holds at all four points. The
+following table gives them (tune bench, extracted layout, `make crossings` on commit 6a85fa8).
+
+| coil inductance | corner | coverage_low (GHz), <= 2.35 | coverage_high (GHz), >= 2.45 | coverage_overlap (MHz), >= 0 |
+|---|---|---|---|---|
+| -3% | slow_cmin | 2.3307 | 2.7069 | 91.7 |
+| -3% | fast_cmax | 2.2048 | 2.5497 | 34.0 |
+| +3% | slow_cmin | 2.2626 | 2.6271 | 87.7 |
+| +3% | fast_cmax | 2.1377 | 2.4711 | 31.7 |
+
+The least margins are 19.3 MHz at the low end (-3%, slow_cmin) and 21.1 MHz at the high end
+(+3%, fast_cmax). The allowance does not reach an error as large as the held-out coil's 6%: at
+-6% the slow_cmin point's lowest frequency is 2.3670 GHz, 17.0 MHz above the 2.35 GHz limit
+(tune bench, the same copy with L1 and L2 at 0.94, commit 6a85fa8). A field-solver check of
+this coil is later work.
 
 ## 10. Layout
 
