@@ -191,6 +191,52 @@ def test_main_both_orders(tmp_path, capsys):
     after = 1 + 0.3 * (np.exp(-10 / 4) - np.exp(-20 / 4)) * 4 / 10
     assert fig["amp_step_boost_c7_e1_pct"] == pytest.approx((after / 1.3 - 1) * 100, abs=0.3)
     assert fig["freq_step_boost_c7_e1_mhz"] == pytest.approx(0, abs=0.05)
+    # NBIAS's error: its mean over BOOST's fall +5 to +15 ns against the held 0.5 V (J7)
+    err = -0.5 * (np.exp(-75 / 10) - np.exp(-85 / 10))
+    assert fig["nbias_err_boost_c0_e1_mv"] == pytest.approx(err * 1e3, abs=1e-3)
+    # drift: the last 20 ns against BOOST's fall +10 to +20 ns (J10), no 100 ns reference
+    ref = 1 + 0.3 * 4 / 10 * (np.exp(-10 / 4) - np.exp(-20 / 4))
+    assert fig["drift_after_boost_c7_e1_pct"] == pytest.approx((1 / ref - 1) * 100, abs=0.05)
+    assert fig["drift_after_boost_c0_e1_pct"] == pytest.approx(0, abs=0.05)
+    assert not any(k.startswith("drift_100ns") for k in fig)
+
+
+def test_main_late_boost_fall_prints_no_bias_error_or_drift(tmp_path, capsys):
+    # a window that ends 12 ns after BOOST's fall holds neither the +5 to +15 ns mean nor a
+    # drift reference clear of the last 20 ns
+    write_run(tmp_path, 0, rising, settled_final, t_end=82e-9)
+    write_run(tmp_path, 7, rising, settled_final, t_end=82e-9)
+    envelope.main([str(tmp_path)])
+    fig, _ = figures(capsys)
+    assert "t_boost_fall_c0_e1_ns" in fig
+    assert "nbias_err_boost_c0_e1_mv" not in fig
+    assert "drift_after_boost_c0_e1_pct" not in fig
+
+
+def test_peaks_count_from_en_rise_not_the_settled_start(tmp_path, capsys):
+    # re-enable's form: EN high from the start (a settled start with a kick), low 30 to 92.5 ns,
+    # then high; a 0.3 V spike on TP at 5 ns is the kick, not an edge
+    for code in (0, 7):
+        t = grid(300e-9, seed=code + 1)
+        env = np.where(t < 30e-9, AF, rising(t, t0=92.5e-9))
+        vd = carrier(t, env)
+        en = np.where((t > 30e-9) & (t < 92.5e-9), 0.0, VDD)
+        tp = VDD + vd / 2 + np.where(np.abs(t - 5e-9) < 20e-12, 0.3, 0.0)
+        boost = np.where((t > 92.6e-9) & (t < 160e-9), VDD, 0.0)
+        save(os.path.join(tmp_path, f"startup_code{code}.txt"),
+             {"time": t, "tp": tp, "tn": VDD - vd / 2, "en": en, "boost": boost,
+              "nbias": np.full_like(t, 0.5), "vtune": np.zeros_like(t),
+              "tail": np.full_like(t, 0.7), "il": np.zeros_like(t)})
+        tf = grid(100e-9, seed=code + 11)
+        vf = carrier(tf, settled_final(tf))
+        save(os.path.join(tmp_path, f"final_code{code}.txt"),
+             {"time": tf, "tp": VDD + vf / 2, "tn": VDD - vf / 2,
+              "nbias": np.full_like(tf, 0.5), "ibias": np.full_like(tf, 0.5)})
+    envelope.main([str(tmp_path)])
+    fig, _ = figures(capsys)
+    assert fig["t_edge_c0_e1_ns"] == pytest.approx(92.5, abs=0.1)
+    assert fig["peak_vtp_vtune_v"] == pytest.approx(VDD + AF / 2, abs=0.01)
+    assert fig["peak_pair_vgd_v"] == pytest.approx(AF, abs=0.01)
 
 
 def test_main_never_settles_prints_no_figure(tmp_path, capsys):

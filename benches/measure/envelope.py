@@ -18,6 +18,7 @@ FINAL_NS = 40.0  # the last part of the final-value run that gives the final val
 FINAL_DRIFT_PCT = 1.0  # most drift between that part's two halves: past it, not final
 DRIFT_NS = 20.0  # the part of a window's end that gives its end value (drift)
 STEP_NS = 10.0  # BOOST's steps: the 10 ns before its fall against 10 to 20 ns after it
+BIAS_ERR_NS = (5.0, 15.0)  # NBIAS's error: its mean over BOOST's fall +5 to +15 ns (J7)
 START_SHARE = 0.5  # an edge that never reaches this share of the final value has not started
 FALL_SHARE = 0.9  # a window ends where EN has fallen to this share: the tail turns off before 50%
 MIN_FINAL_V = 0.05  # a final value below this (V, differential peak) is no oscillation
@@ -269,8 +270,11 @@ def analyse_code(folder, code, out, failures):
         bf = bfalls[(bfalls > t0) & (bfalls <= t1)]
         if len(bf):
             out.append((f"t_boost_fall_{e}_ns", (bf[0] - t0) * 1e9))
-            out.append((f"nbias_err_boost_{e}_mv",
-                        (interp_at(t, su["nbias"], bf[0]) - nbias_final) * 1e3))
+            err = time_mean(t, su["nbias"], bf[0] + BIAS_ERR_NS[0] * 1e-9,
+                            bf[0] + BIAS_ERR_NS[1] * 1e-9) \
+                if bf[0] + BIAS_ERR_NS[1] * 1e-9 <= t1 else None
+            if err is not None:
+                out.append((f"nbias_err_boost_{e}_mv", (err - nbias_final) * 1e3))
             steps = boost_steps(t, vd, te, env, bf[0], t1)
             if steps is not None:
                 out.append((f"amp_step_boost_{e}_pct", steps[0] * 100))
@@ -289,21 +293,26 @@ def analyse_code(folder, code, out, failures):
         m = (te >= t0) & (te <= t1)
         if m.any():
             out.append((f"overshoot_{e}_pct", (env[m].max() / final - 1) * 100))
-        # drift: the window's end against the final value, and against 100 ns earlier
+        # drift: the window's end against the final value, and against 10 to 20 ns after
+        # BOOST's fall, past the growth and the step (J10)
         m_end = m & (te >= t1 - DRIFT_NS * 1e-9)
-        m_before = m & (te >= t1 - 100e-9 - DRIFT_NS * 1e-9) & (te < t1 - 100e-9)
         if m_end.any():
             out.append((f"drift_end_{e}_pct", (env[m_end].mean() / final - 1) * 100))
-            if m_before.any():
-                out.append((f"drift_100ns_{e}_pct",
-                            (env[m_end].mean() / env[m_before].mean() - 1) * 100))
+            if len(bf):
+                r0, r1 = bf[0] + STEP_NS * 1e-9, bf[0] + 2 * STEP_NS * 1e-9
+                m_ref = m & (te >= r0) & (te < r1)
+                if m_ref.any() and r1 <= t1 - DRIFT_NS * 1e-9:
+                    out.append((f"drift_after_boost_{e}_pct",
+                                (env[m_end].mean() / env[m_ref].mean() - 1) * 100))
 
-    # peak thin-oxide voltages over the whole start-up run (design-review R5)
-    out.append((f"peak_vtp_vtune_{c}_v", float(np.max(su["tp"] - su["vtune"]))))
-    out.append((f"peak_vtn_vtune_{c}_v", float(np.max(su["tn"] - su["vtune"]))))
+    # peak thin-oxide voltages from EN's first rise to the run's end (design-review R5); the
+    # re-enable bench's settled start before it is a kick, not an edge
+    k = t >= rises[0]
+    out.append((f"peak_vtp_vtune_{c}_v", float(np.max((su["tp"] - su["vtune"])[k]))))
+    out.append((f"peak_vtn_vtune_{c}_v", float(np.max((su["tn"] - su["vtune"])[k]))))
     vgs = np.maximum(np.abs(su["tn"] - su["tail"]), np.abs(su["tp"] - su["tail"]))
-    out.append((f"peak_pair_vgs_{c}_v", float(np.max(vgs))))
-    out.append((f"peak_pair_vgd_{c}_v", float(np.max(np.abs(vd)))))
+    out.append((f"peak_pair_vgs_{c}_v", float(np.max(vgs[k]))))
+    out.append((f"peak_pair_vgd_{c}_v", float(np.max(np.abs(vd[k])))))
     return settles, len(rises)
 
 
