@@ -34,7 +34,7 @@ VRI    ri    0     dc 0 trrandom(2 {tsn} 0 1 0)
 VRQ    rq    0     dc 0 trrandom(2 {tsn} 0 1 0)
 BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.283185307*{f0}*time))
 INZ    xdut.tp xdut.tn dc 0 ac 1                                        ; .noise probe
-IKICK  xdut.tn xdut.tp pwl(0 0 {tk-tw} 0 {tk-tw/2} {2*qk/tw} {tk} 0)   ; 1 mV seed, ends at tk
+IKICK  xdut.tn xdut.tp pwl(0 0 {tk-tw} 0 {tk-tw/2} {2*qk/tw} {tk} 0)   ; charge kick, ends at tk
 
 *------------------------------------------------------------------- final-value hold
 RHOLD  ibias xdut.nbias {rh}                                            ; 3k in the final-value run
@@ -44,14 +44,16 @@ RHOLD  ibias xdut.nbias {rh}                                            ; 3k in 
 * The seed is a charge, not a .ic, so that no current flows in the coil (G4): it ends at
 * EN's 50% point, sized by a trial kick to leave TP-TN at 1 mV there.
 * The final-value run holds NBIAS's DC at IBIAS through 3 kOhm: the gate filter's settled
-* state, reached in ~10 ns rather than several us through 1 MOhm (G2).
+* state, reached in ~10 ns rather than several us through 1 MOhm (G2). It starts settled, not
+* from the seed: a kick to the amplitude that the start-up run ends with, so 20 ns settle the
+* last few percent before the 40 ns that give the final value.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set tsu = 300e-9
-set tfin = 80e-9
+set tfin = 60e-9
 foreach c 0 7
   alterparam code=$c
   alterparam enfin=0
@@ -104,6 +106,7 @@ foreach c 0 7
   let qs_fc = qs * 1e15
   echo "seed_q_c{$c}_fc = $&qs_fc"
   alterparam qk=$&qs
+  set qsv = "$&qs"
   destroy all
   reset
   *------------------------------------------------------------------- start-up
@@ -120,10 +123,16 @@ foreach c 0 7
   let il = (i(l.xdut.xcoil.l1) + i(l.xdut.xcoil.l2)) / 2
   wrdata startup_code{$c}.txt tp tn en boost nbias vtune tail il
   echo "# end $tsu" >> startup_code{$c}.txt
+  let vd = tp - tn
+  let tae = $tsu - 10e-9
+  meas tran aend_v max vd from=$&tae to=$tsu
+  set aend = "$&aend_v"
   destroy all
   *------------------------------------------------------------------- final value
+  let qf = $qsv * $aend / 1m
   alterparam enfin=1
   alterparam tk=100p
+  alterparam qk=$&qf
   alterparam rh=3k
   reset
   save xdut.tp xdut.tn xdut.nbias ibias

@@ -7,7 +7,7 @@ rufwakevco re-enable: start-up after EN low for 62.5 ns and for 31 ns
 *------------------------------------------------------------------- parameters
 .param code=0 enfin=0 pd=0 gn=0 f0=2.4e9 tsn=1n
 .param tk=100p qk=0 tw=20p rh=1e12
-.param tf1=80n te2={tf1+62.5n} tf2={te2+150n} te3={tf2+31n} tend={te3+150n}
+.param tf1=30n te2={tf1+62.5n} tf2={te2+150n} te3={tf2+31n} tend={te3+150n}
 .param vtdc={1.08*(1-code/7)} bdc={code/7}
 
 *------------------------------------------------------------------- supply, reference
@@ -37,21 +37,22 @@ VRI    ri    0     dc 0 trrandom(2 {tsn} 0 1 0)
 VRQ    rq    0     dc 0 trrandom(2 {tsn} 0 1 0)
 BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.283185307*{f0}*time))
 INZ    xdut.tp xdut.tn dc 0 ac 1                                        ; .noise probe
-IKICK  xdut.tn xdut.tp pwl(0 0 {tk-tw} 0 {tk-tw/2} {2*qk/tw} {tk} 0)   ; 1 mV seed, ends at tk
+IKICK  xdut.tn xdut.tp pwl(0 0 {tk-tw} 0 {tk-tw/2} {2*qk/tw} {tk} 0)   ; charge kick, ends at tk
 
 *------------------------------------------------------------------- final-value hold
 RHOLD  ibias xdut.nbias {rh}                                            ; 3k in the final-value run
 
-* The run starts at the enabled operating point, seeded by a charge at 100 ps (no coil
-* current, as in startup.sp); EN then falls for 62.5 ns (measured edge 1) and for 31 ns
-* (edge 2), with IBIAS left on. The final-value run holds NBIAS as in startup.sp.
+* The run starts at the enabled operating point, kicked to 0.5 V differential at 100 ps (a
+* charge: no coil current, as in startup.sp), settled by EN's first fall at 30 ns; EN then
+* falls for 62.5 ns (measured edge 1) and for 31 ns (edge 2), with IBIAS left on. The
+* final-value run holds NBIAS as in startup.sp and starts at the amplitude before that fall.
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set tsu = 473.5e-9
-set tfin = 80e-9
+set tsu = 423.5e-9
+set tfin = 60e-9
 foreach c 0 7
   alterparam code=$c
   alterparam enfin=0
@@ -92,7 +93,9 @@ foreach c 0 7
   let qs = 1f * 1m / (seed_vd1_v - seed_vd0_v)
   let qs_fc = qs * 1e15
   echo "seed_q_c{$c}_fc = $&qs_fc"
-  alterparam qk=$&qs
+  set qsv = "$&qs"
+  let qr = qs * 0.5 / 1m
+  alterparam qk=$&qr
   destroy all
   reset
   *------------------------------------------------------------------- EN pulses
@@ -109,9 +112,17 @@ foreach c 0 7
   let il = (i(l.xdut.xcoil.l1) + i(l.xdut.xcoil.l2)) / 2
   wrdata startup_code{$c}.txt tp tn en boost nbias vtune tail il
   echo "# end $tsu" >> startup_code{$c}.txt
+  let vd = tp - tn
+  let vh = 0.5 * en[0]
+  meas tran tfall_s when en=$&vh fall=1
+  let tra = tfall_s - 10e-9
+  meas tran arun_v max vd from=$&tra to=$&tfall_s
+  set arun = "$&arun_v"
   destroy all
   *------------------------------------------------------------------- final value
+  let qf = $qsv * $arun / 1m
   alterparam enfin=1
+  alterparam qk=$&qf
   alterparam rh=3k
   reset
   save xdut.tp xdut.tn xdut.nbias ibias
