@@ -62,9 +62,12 @@ BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.2831
 
 * d_cosim runs its Verilog once per ngspice process, so no .noise run can size the seed
 * here: gn is 5 pA/rtHz over 1 ns steps, within startup.sp's 4.0 to 6.6 pA/rtHz (run B).
+* With A devices in a deck, ngspice cuts trtol from 7 to 1 and the tank takes half the time
+* step of the analog benches: xtrtol holds their 7.
 
 .control
 set num_threads=1
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save xdut.tp xdut.tn en b2 b1 b0 ready clka rsta
