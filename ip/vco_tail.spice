@@ -22,7 +22,7 @@ XCF    NBIAS VSS   cap_cmim                  w=25.8u l=25.8u          ; 1.0 pF, 
 
 *------------------------------------------------------------------- bypass
 XBYP   IBIAS BDB   NBIAS VDD   sg13_lv_pmos  w=10u   l=0.13u          ; carries it at slow
-XBYN   IBIAS BD    NBIAS VSS   sg13_lv_nmos  w=10u   l=0.13u          ; cancels XBYP's kick
+XBYN   IBIAS BD    NBIAS VSS   sg13_lv_nmos  w=10u   l=0.13u          ; off at slow; kick not cancelled
 
 *------------------------------------------------------------------- bypass timing
 XB1P   BB1   BOOST VDD   VDD   sg13_lv_pmos  w=0.3u  l=2u             ; slow rise: BD falls 2 ns late
