@@ -16,14 +16,18 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LYP = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 PLOTS = {  # name: GDS, PNG, pixels, what makes the GDS
-    "vco_core": ("build/layout/vco_core.gds", "doc/img/layout.png", (520, 900), "make layout"),
+    "vco_core": ("build/layout/vco_core.gds", "doc/img/layout.png", (420, 1000), "make layout"),
     "vco_ctrl": ("build/flow/results/ihp-sg13g2/vco_ctrl/base/6_final.gds",
                  "doc/img/vco_ctrl_layout.png", (480, 480), "make flow"),
 }
 MAX_BYTES = 150_000                # a small PNG for the repository
 CALLOUTS = {  # plot: (cell name prefix, label); each instance of the cell gets a box
-    "vco_core": [("vco_pair_group", "pair"), ("vco_bankvar_group", "bank"),
+    "vco_core": [("vco_pair_group", "pair"), ("vco_bank_axis", "bank"),
                  ("pmos_w60u", "varactor"), ("vco_tail_core", "tail")],
+}
+ROOMS = {  # plot: (box in um, label): places left empty for the next steps
+    "vco_core": [((20.32, 253.34, 91.28, 262.14), "room: band group (step 6)"),
+                 ((45.28, 39.5, 93.28, 51.1), "room: regulated leg, band units")],
 }
 LAYERS_SHOWN = {  # plot: GDS layers drawn, the rest hidden so the call-outs read
     "vco_core": {1, 5, 8, 10, 30, 36, 67, 126, 134},   # Activ GatPoly Metal1-3 MIM Metal5 TM1 TM2
@@ -77,6 +81,14 @@ for prefix, text in CALLOUTS.get(name, []):
         a.fmt = text
         a.fmt_x = a.fmt_y = ""
         view.insert_annotation(a)
+for (x0, y0, x1, y1), text in ROOMS.get(name, []):
+    a = lay.Annotation()
+    a.p1, a.p2 = db.DPoint(x0, y0), db.DPoint(x1, y1)
+    a.outline = lay.Annotation.OutlineBox
+    a.style = lay.Annotation.StyleLine
+    a.fmt = text
+    a.fmt_x = a.fmt_y = ""
+    view.insert_annotation(a)
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, *size)

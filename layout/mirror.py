@@ -26,8 +26,8 @@ SKIP = {
              "the tail, single-ended, with the pins and the bank drops' ends below it"),
 }
 SKIP_PAIR = {
-    "TAIL exit": ((6.15, 0.0, 7.05, 2.76), "the pair's TAIL bus leaves at its lower end only"),
-    "TAIL exit image": ((6.15, 100.98, 7.05, 103.74), "the same, where the half turn puts it"),
+    "TAIL exit": ((5.15, 0.0, 8.05, 2.76), "the pair's TAIL bus leaves at its lower end only"),
+    "TAIL exit image": ((5.15, 100.98, 8.05, 103.74), "the same, where the half turn puts it"),
 }
 
 

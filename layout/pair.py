@@ -30,14 +30,13 @@ G0 = 0.34                          # first gate's left edge
 
 # ------------------------------------------------------------------- y, across
 ACT = (0.0, 3.0)                   # Activ: 3 um fingers
-TN_PLATE = (-4.6, 0.80)            # Metal2 to TopMetal2: gate pads below, B's drain vias
-TP_PLATE = (2.20, 7.60)            # the half-turn image of TN_PLATE about y = 1.5
+TN_PLATE = (-4.6, -0.20)           # Metal2 to Metal5 below the Activ: gate pads, B's drains
+TP_PLATE = (3.20, 7.60)            # the half-turn image of TN_PLATE about y = 1.5
 TN_TOP = (-4.6, 0.50)              # TopMetal1 and TopMetal2 of the plates: TM2.b apart
 TP_TOP = (2.50, 7.60)
-TAIL = (1.05, 1.95)                # Metal3 bus between the plates, Mn.e from each
+TAIL = (0.05, 2.95)                # Metal3 bus over the whole Activ, Mn.e from each plate
+VIAS = (0.05, 2.95)                # Via1 along every strip
 RING = (-5.10, 8.10)               # substrate-tie ring, outer edges, 0.5 wide
-A_VIAS = (1.05, 2.95)              # A's drain Via1, above TN's plate
-B_VIAS = (0.05, 1.95)              # B's drain Via1, the half-turn image
 STRIP_W = 0.21                     # Metal1 under Via1: V1.a + 2 V1.c
 M2_W = 0.24                        # Metal2 strips and stubs
 
@@ -78,9 +77,9 @@ def build():
     # ------------------------------------------------------------- sources to TAIL
     for k in range(0, 2 * len(PATTERN) + 1, 2):
         x = X_M + S0 + k * PITCH
-        kit.rect(cell, "Metal1", x - STRIP_W / 2, TAIL[0], x + STRIP_W / 2, TAIL[1])
+        kit.rect(cell, "Metal1", x - STRIP_W / 2, ACT[0], x + STRIP_W / 2, ACT[1])
         kit.rect(cell, "Metal2", x - M2_W / 2, TAIL[0], x + M2_W / 2, TAIL[1])
-        kit.via_column(cell, "Via1", x, *TAIL)
+        kit.via_column(cell, "Via1", x, *VIAS)
         kit.via_column(cell, "Via2", x, *TAIL)
     kit.rect(cell, "Metal3", X_M, TAIL[0], X_M + 98.22, TAIL[1])         # bus
     kit.rect(cell, "Metal3", 0.0, TAIL[0], X_M, TAIL[1])                 # exit to the tail
@@ -89,10 +88,9 @@ def build():
     for u, dev in enumerate(PATTERN):
         x = X_M + S0 + (2 * u + 1) * PITCH
         g0, g1 = X_M + G0 + 2 * u * PITCH, X_M + G0 + (2 * u + 1) * PITCH + kit.GAT_W
-        vias, m2 = (A_VIAS, (A_VIAS[0], TP_PLATE[0])) if dev == "A" else (B_VIAS, (TN_PLATE[1], B_VIAS[1]))
-        kit.rect(cell, "Metal1", x - STRIP_W / 2, max(vias[0] - 0.05, ACT[0]), x + STRIP_W / 2,
-                 min(vias[1] + 0.05, ACT[1]))
-        kit.via_column(cell, "Via1", x, *vias)
+        m2 = (VIAS[0], TP_PLATE[0]) if dev == "A" else (TN_PLATE[1], VIAS[1])   # A up to TP
+        kit.rect(cell, "Metal1", x - STRIP_W / 2, ACT[0], x + STRIP_W / 2, ACT[1])
+        kit.via_column(cell, "Via1", x, *VIAS)
         kit.rect(cell, "Metal2", x - M2_W / 2, m2[0], x + M2_W / 2, m2[1])
         _gate(cell, g0, g1, down=dev == "A")                              # A's gate to TN, below
 

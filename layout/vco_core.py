@@ -44,8 +44,7 @@ def build():
             kit.rect(top, metal, min(a[0], c[0]), a[3] - OVER, max(a[2], c[2]), c[3])
 
     # ------------------------------------------------------------- TAIL, pair down to the tail
-    kit.rect(top, "Metal3", AXIS - 1.0, Y_TAIL + 32.0, AXIS + 1.0, Y_PAIR - 2.0)   # 2 um from the tail
-    kit.rect(top, "Metal3", AXIS - 0.45, Y_PAIR - 2.0, AXIS + 0.45, Y_PAIR + 1.0)  # the pair's 0.9 um bus
+    kit.rect(top, "Metal3", AXIS - 1.45, Y_TAIL + 32.0, AXIS + 1.45, Y_PAIR + 1.0)  # the pair's 2.9 um bus
 
     # ------------------------------------------------------------- bank pins, down both sides
     # The left drop reaches the edge as the core's pin; the right one, its image, stops at

@@ -9,6 +9,9 @@
 # rc_hot.py netlist IN OUT --temp T --sheets typ|max --gate-ends 1|2
 #   the merged rc extraction made with that shadow, each pair finger's gate resistance in
 #   series with its gate: rsh W / (3 L) contacted at one end, a quarter of that at both.
+#   The node "tail", which loopgain.sp reads to bias its replica pair, becomes the mean of the
+#   pair's source terminals (1 MOhm from each); the rc extraction puts it at the tail mirror's
+#   drain, millivolts of wiring below the pair's sources, which would overstate the replica's gm.
 # Magic's reduction of the rc network is not linear in the sheet values: a style at x100
 # moved Rp by 0.9%, one at x1.2 by 0.2% against the same netlist's resistors x1.2.
 import argparse
@@ -40,6 +43,7 @@ CUT = {                            # mOhm a cut (2.14); TC1 of the metal above (
 }
 POLY = (6.2, 7.0, 7.8, 3100)       # salicided GatPoly, ohm/sq (2.7)
 COLUMN = {"min": 0, "typ": 1, "max": 2}
+PROBE = "tail"                     # loopgain.sp biases its replica pair at v(xcore.tail)
 EXTRACT_TECH = "ihp-sg13g2-extract.tech"
 
 
@@ -94,11 +98,14 @@ def shadow_kit(out, temp, sheets):
 def netlist(src, dst, temp, sheets, ends):
     col = COLUMN[sheets]
     rsh = POLY[col] * factor(POLY[3], temp)
-    out, wires, fingers, gates = [], 0, 0, []
+    out, wires, fingers, gates, probes = [], 0, 0, [], []
     for line in open(src):
         f = line.split()
         if f and f[0].startswith("Rw"):
             wires += 1
+        if f and f[0][:1] in "RrXx" and PROBE in f[1:4]:         # the bench's probe node moves
+            f = [PROBE + "__exit" if v == PROBE else v for v in f]
+            line = " ".join(f) + "\n"
         if len(f) > 5 and f[0][:1] in "Xx" and f[5] == "sg13_lv_nmos" \
                 and f[1].split("__")[0] in ("TP", "TN") and f[2].split("__")[0] in ("TP", "TN") \
                 and f[1].split("__")[0] != f[2].split("__")[0]:
@@ -110,13 +117,14 @@ def netlist(src, dst, temp, sheets, ends):
             node = f"{f[2]}__rg{len(gates)}"
             gates.append(f"Rg{len(gates)} {f[2]} {node} {r:.6g}\n")
             f[2] = node
+            probes.append(f"Rprobe{len(probes)} {f[3]} {PROBE} 1e6\n")
             fingers += m
             line = " ".join(f) + "\n"
         out.append(line)
     if wires == 0 or fingers == 0:
         raise SystemExit(f"rc_hot: {src}: {wires} wire resistors, {fingers} pair fingers")
     at = out.index(next(l for l in reversed(out) if l.startswith(".ends")))
-    out[at:at] = gates
+    out[at:at] = gates + probes
     with open(dst, "w") as f:
         f.writelines(out)
     per_side = rsh * w / length / (3 if ends == 1 else 12) / (fingers / 2)
