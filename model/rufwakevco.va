@@ -32,43 +32,43 @@ parameter real rsi   = 2832.7;          // substrate, a port
 parameter real csi   = 18.598e-15;      // substrate, a port
 
 // ------------------------------------------------------------------ tank capacitance, differential
-parameter real cfix  = 924.43e-15;      // fixed MIM, pair, buffer, wells, wiring, bank off
-parameter real cb0   = 33.057e-15;      // bank bit 0 step
-parameter real cb1   = 67.062e-15;      // bank bit 1 step
-parameter real cb2   = 133.03e-15;      // bank bit 2 step
-parameter real cvar  = 112.59e-15;      // varactor step, VTUNE high to low
-parameter real von   = 0.3991;          // varactor centre below VDD
-parameter real vw    = 0.22088;         // varactor width
+parameter real cfix  = 937.49e-15;      // fixed MIM, pair, buffer, wells, wiring, bank off
+parameter real cb0   = 32.759e-15;      // bank bit 0 step
+parameter real cb1   = 66.515e-15;      // bank bit 1 step
+parameter real cb2   = 132.07e-15;      // bank bit 2 step
+parameter real cvar  = 113.17e-15;      // varactor step, VTUNE high to low
+parameter real von   = 0.39937;         // varactor centre below VDD
+parameter real vw    = 0.2225;          // varactor width
 parameter real vlog  = 0.03;            // logic input threshold width
 
 // ------------------------------------------------------------------ tank loss, differential
-parameter real gfix  = -0.26215e-3;     // code 0, varactor low; less the pair's excess over tanh
-parameter real gb0   = 13.005e-6;       // bank bit 0
-parameter real gb1   = 25.911e-6;       // bank bit 1
-parameter real gb2   = 52.225e-6;       // bank bit 2
-parameter real gvar  = -34.641e-6;      // varactor, VTUNE high to low
+parameter real gfix  = -0.28929e-3;     // code 0, varactor low; less the pair's excess over tanh
+parameter real gb0   = 11.957e-6;       // bank bit 0
+parameter real gb1   = 23.265e-6;       // bank bit 1
+parameter real gb2   = 46.615e-6;       // bank bit 2
+parameter real gvar  = -38.035e-6;      // varactor, VTUNE high to low
 
 // ------------------------------------------------------------------ pair and tail
-parameter real it0   = 0.9267e-3;       // 16 units, code 0
-parameter real itb0  = 56.422e-6;       // +1 unit on B0
-parameter real itb1  = 112.78e-6;       // +2 units on B1
-parameter real itb2  = 225.6e-6;        // +4 units on B2
-parameter real itbst = 57.297e-6;       // boost leg, 1 unit
-parameter real gmid  = 18.129;          // pair gm/ID, 1/V
+parameter real it0   = 0.92514e-3;      // 16 units, code 0
+parameter real itb0  = 56.298e-6;       // +1 unit on B0
+parameter real itb1  = 112.58e-6;       // +2 units on B1
+parameter real itb2  = 225.15e-6;       // +4 units on B2
+parameter real itbst = 57.184e-6;       // boost leg, 1 unit
+parameter real gmid  = 17.927;          // pair gm/ID, 1/V
 
 // ------------------------------------------------------------------ bias and one-shot
 parameter real iref  = 50e-6;           // IBIAS
 parameter real vib   = 0.54460;         // IBIAS pin at iref
 parameter real roff  = 334.58;          // IBIAS sink, EN low
-parameter real tw    = 72.172e-9;       // one-shot width
+parameter real tw    = 72.108e-9;       // one-shot width
 parameter real trst  = 1e-9;            // one-shot reset
-parameter real tslw  = 14.822e-9;       // bias node C x vib / iref, filter bypassed
-parameter real vth   = 0.54618;         // mirror threshold, share of vib
-parameter real tbf   = 1.3263e-6;       // bias node, filter R C
+parameter real tslw  = 14.553e-9;       // bias node C x vib / iref, filter bypassed
+parameter real vth   = 0.53331;         // mirror threshold, share of vib
+parameter real tbf   = 1.3231e-6;       // bias node, filter R C
 parameter real thld  = 3e-9;            // bias hold, EN low
 
 // ------------------------------------------------------------------ buffer
-parameter real gbuf  = 0.73783;         // follower gain into 200 fF
+parameter real gbuf  = 0.73797;         // follower gain into 200 fF
 parameter real vout  = 0.54481;         // output DC
 parameter real rout  = 10;              // output resistance
 parameter real ibuf  = 1.6042e-3;       // supply current, both followers

@@ -36,11 +36,14 @@ made the room:
 The fine units set the trim step after extraction. One whole unit moved f_high at fast_cmax
 by 49 MHz on the extracted core (scratch, while trimming), which is too coarse. The first
 drawn core needed 9 fixed units and 3 fine units (doc/failures.md, 19). The core redrawn for
-its wiring loss (section 4) has a larger pair and more metal on TP and TN, and needs 6 fixed
-units and 3 fine units: scratch tune runs on its extraction gave f_high 2.509 GHz at
-fast_cmax and f_low 2.296 GHz at slow_cmin, 59 and 54 MHz inside the band. The trim changes
-the count of fixed and fine units in vco_bank.spice and in layout/bank.py; it does not change
-the drawing.
+its wiring loss (section 4) had a larger pair and more metal on TP and TN, and needed 6 fixed
+units and 3 fine units. The core drawn plain (section 4.1) puts the pair on 3 um fingers
+with wider plates, which added about 45 fF differential, and needs 5 fixed units and 3 fine
+units: scratch tune runs on its extraction (commit f0bd15c's layout with 5 fixed units) gave
+f_high 2.516 GHz at fast_cmax and f_low 2.293 GHz at slow_cmin, 66 and 57 MHz inside the
+band, and a least overlap of 33.4 MHz. The trim changes the count of fixed units in
+vco_bank.spice and in layout/bank.py (N_FIXED) and the fine units placed (FINE_SLOTS); it
+does not change the drawing.
 
 ### 1.3 Varactor
 
@@ -68,8 +71,12 @@ drawn well's outline.
 
 Each switched unit is built as follows:
 - a MIM from TP to a middle node, and a MIM from TN to a middle node;
-- an NMOS switch (20 um, 4 fingers) joining the two middle nodes;
-- 200 kOhm rhigh resistors biasing both middle nodes to B-bar.
+- an NMOS switch (20 um, 5 fingers of 4 um) joining the two middle nodes. An odd finger
+  count gives the middle nodes three strips each, alike, and makes the switch its own image
+  under a half turn, TP's node for TN's;
+- 200 kOhm rhigh resistors biasing both middle nodes to B-bar. Each side of the axis has its
+  own three B-bar inverters, driving its own resistors, so the bank's halves are mirror
+  images (design review J3).
 
 In the two states:
 - **On:** VGS = VDD and Ron = 31.3 ohm at tt. That ohm figure is from a DC run at VDS 10 mV;
@@ -103,8 +110,12 @@ with the wiring's resistance too (section 4), and the larger pair's capacitance 
 fixed MIM (section 1.2). In scratch loopgain runs at slow and 85 C on the extraction, gm at
 code 0 rose from 7.57 to 7.89 mS (+4%).
 
-The pair has 48 units of two 6 um fingers. An even count lets the fingers share drains, and
-the layout splits each device into common-centroid halves.
+The pair has 96 units of two 3 um fingers a device (ng 96). An even count lets the fingers
+share drains, and the layout interleaves the two devices common-centroid. The fingers are 3
+um, not 6, because a finger contacted at one end has a gate resistance of about 7 W / (3 L)
+ohm (salicided poly, 7 ohm/sq, process specification 2.7): halving W quarters it, from
+2.2 to 0.56 ohm a side at 27 C (design review J2). Contacting both ends would need TN's gate
+line beside TP's plate, across the axis; the shorter fingers need no such line.
 
 ### 2.2 Tail
 

@@ -229,3 +229,86 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
 34. **DRC M2.b on the VTUNE line's second via row.** The line widened to two rows came
     0.145 um from the VTUNE bundle line beside the jumper. Fix: a Metal2 bridge joins the two
     (they are one net).
+
+35. **The first plain pair lost Rp to an artefact of the rc bench.** With the pair on 3 um
+    fingers and a 0.9 um TAIL bus between its plates, `make rc-loss` (typical sheets, 85 C)
+    read Rp at code 0 525 ohm against 710 ohm on the c extraction (scratch). Scratch runs
+    that shorted one net's wire resistors at a time put 17% of it on the pair's TAIL net.
+    Cause: loopgain.sp biases its replica pair at v(xcore.tail), which the rc extraction puts
+    at the tail mirror's drain, millivolts of TAIL wiring below the pair's sources; the
+    replica ran at a higher VGS and overstated gm. Fix: the rc copy's "tail" node becomes
+    the mean of the pair's source terminals (1 MOhm from each, benches/measure/rc_hot.py), and
+    the TAIL bus covers the whole Activ (2.9 um, 7 + 7 cuts a source strip). Rp read 637 ohm.
+
+36. **Magic's rc reduction is not linear in the sheet values.** A shadow kit with every
+    resistance x100 (to keep the hot values' decimals) gave Rp 679.0 ohm where the kit's own
+    extraction gave 673.0 ohm on the same layout. Fix: the shadow kit holds the hot values
+    rounded up to whole milliohms; a style at x1.2 agreed within 0.2% with the same netlist's
+    resistors x1.2.
+
+37. **The first bank drawn as mirrored halves failed DRC and LVS.** The band row's dummies
+    tied their top plates upward into row 8's dummies (TM1.b); the VTUNE riser left a notch
+    under the varactor's gate line (M2.b); the gate jumpers sat 0.235 um from the switch's
+    stubs (Mn.e, 0.24); each half's VDD joins the other only through the core's bus, so the
+    bank alone was open on VDD. Fix: the band row holds bottom plates only until step 6, the
+    riser sits flush with the gate line's end, the jumpers 1.85 um above the row's centre;
+    the bank alone is labelled on both VDD pins.
+
+38. **The pair's plates stood 1.4 um apart on TopMetal1 and TopMetal2** (TM1.b, TM2.b), once
+    the 3 um Activ brought them together. Fix: their top metals stop 2.0 um apart.
+
+39. **The faulted bank of bank_b2_on_b1 failed DRC** (M1.d, M3.d): the B2 lines that reach
+    no row were stubs under the least area. Fix: the patch's stubs run 0.5 um.
+
+40. **Three attempts left the wiring loss near 9% of Rp** (budget 4.6%, typical sheets, 85 C;
+    design notes, 4.3). Attempt 1, the plain core with the gate resistance a quarter: 9.1% at
+    code 0. Attempt 2, TopMetal2 joined into one 29.5 um sheet from the varactor to row 6:
+    9.3%. Attempt 3, TopMetal1 and TopMetal2 wings 29.5 um wide beside the pair: 8.7%, with
+    6 ohm of Rp lost on the c extraction to the wings' capacitance. Cause, from scratch runs
+    that moved one group of terminals onto the port: the pair's drains (2.6%) and gates
+    (3.1%), the varactors (2.2%) and the MIMs (1.7%) each cost some of it, with the paths
+    shared; no wire dominates. Attempts 2 and 3 were taken out; the budget stays open in
+    signoff/pending.
+
+41. **The benches that start at the operating point read NBIAS about 3 mV high** (design
+    review J8). As the tank grows, NBIAS's mean rises 2.8 to 2.9 mV, and the 1 us filter cannot
+    bring it back within 30 to 40 ns. Fix: power, buffer, tune and oxide hold NBIAS at IBIAS
+    through 3 kOhm (RHOLD), as the start-up final does; the held level is within 0.1 mV of the
+    operating point. Power at tt fell 2.2% and the buffer's swing 2.1% (helper A, scratch).
+
+42. **The oxide deck's copy of the macro had no wire loads.** Fix: the eight estimated wire
+    capacitors of ip/rufwakevco.spice added (helper A).
+
+43. **The Leeson estimate sorted F by device type, not by role** (design review J11). Every
+    resistor counted as tank noise, the tail's filter resistor and the bench's loop-filter
+    resistor included, while the varactors' and switches' channel noise counted as excess,
+    and Rp came from the idle tank. Fix: Rp and Q of the enabled tank at its oscillating
+    frequency; F term by term (F 4.03 to 3.14, Rp 645 to 519 ohm, Q 11.3 to 9.05 at tt; the
+    estimate moved +0.02 dB; helper A).
+
+44. **A coil 6% below its model misses coverage_low at slow_cmin by 17 MHz** (design review
+    J13). The allowance the coverage holds is +-3% (`make crossings`); the held-out coil's
+    6% is not covered. It stays a limitation in the datasheet (helper A, on the layout of
+    7cecfb8).
+
+45. **A timing run started a third simulation.** `signoff sim --corner tt` also ran a row
+    with `at` at tt and -40 C; `--corner` replaces every row's corners, `at` rows included.
+    Fix: timing on a copy of the configuration without that row (helper B).
+
+46. **The re-enable bench's oxide peaks included its starting kick** (0.672 V against 0.641 V).
+    Fix: peaks taken from EN's first rise (helper B).
+
+47. **The system bench ran at twice the step count of the other benches.** With XSPICE
+    devices in a deck, ngspice cuts trtol from 7 to 1. Fix: `set xtrtol=7` (helper B; the
+    tank's frequency in that bench moved 8 to 10 MHz, within the checks' own run).
+
+48. **At trtol 7 and 10 ps steps the benches read frequency 0.46% low and amplitude 0.8%
+    low** (tt, code 0, held final: 2.5928 GHz against 2.6048 GHz at trtol 0.2 and 2 ps; helper
+    B, scratch). Not mended: tightening the step doubles CI's cost. At slow_cmin the true
+    lowest frequency lies about 10 MHz above the printed one, inside coverage_low's margin.
+
+49. **Same-net shapes too close in the redrawn tail** (M2.b, V2 spacing): the NAND's EN drops
+    landed 0.31 um from the footers' EN drops, and the EN pin sat on column 8's drop with an
+    overlapping Via2. Fix: the code bits moved 0.23 um left, the EN pin into column 8's drop;
+    the footer drops 0.3 um wide (Mn.d); the BD line started 0.025 um earlier (V1.c1)
+    (helper C).
