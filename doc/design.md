@@ -175,87 +175,137 @@ switched in. Rp falls about as 1/C, and the bank's units are most of the capacit
 code adds, so a tail that grows in the same steps holds the swing and the loop gain nearly
 flat.
 
-## 4. Tank wiring (design review G1)
+## 4. Tank wiring (design review G1, J1, J2, J6)
 
-### 4.1 Where the tank's current flows
+### 4.1 The core as drawn
 
-At 2.4 GHz a series resistance r behind a capacitance C loads the tank like a parallel
-resistance X^2/r, with X = 1/(w C) (kit notes). The architecture's budget lets all the wiring
-together cost Rp at most 5% at every code (step 4). The first drawn core lost about a third of
-Rp. Two paths caused most of that loss:
-- the whole pair reached each TopMetal1 strap through one 2 x 2 um via stack, at one end of a
-  1.5 um Metal2 bus;
-- the varactors' VTUNE gates met across the axis on a 0.29 um Metal2 line.
+The core is drawn by a short script for each group (layout/): literal coordinates, each with
+its reason, and no placer, router or track assigner (design review J4). From the bottom:
+the substrate-tie ring, the VDD bus (Metal5), the tail, the pair, and the bank with the
+varactors under the coil's TopMetal2 exits. Every group is centred on the TP/TN axis.
 
-The core is now drawn so that the largest currents flow on the shortest, widest paths:
-- **Bank.** The bank sits directly under the coil's TopMetal2 exits. Each side has a
-  TopMetal2 rail, 11.8 um wide, over its TopMetal1 spine and the switched column. It has a
-  TopMetal2 sheet over each row of MIMs, and TopVia2 on every MIM plate and strap under them.
-- **Varactor.** Each varactor's channel strip carries Metal3 to TopMetal2 along its whole
-  length. Its VTUNE gate line is on two contact and via rows, and it joins the other side's
-  on a Metal4 and Metal5 bar 4.95 um tall.
-- **Pair.** The pair is turned so that its TP and TN buses run along the rail below the bank.
-  Each bus is a plate of every metal from Metal2 to TopMetal2, with full via arrays along its
-  whole length. Each plate covers the drain vias and the gate pads of its side. Each drain
-  strip has nine Via1. Each unit's gates have ten contacts and eight Via1.
-- **Switched units.** Their Metal5-to-Metal2 stacks are 2 x 3 um, with 24 cuts a level, and
-  they have three Via1 a strip end.
-- **VSS.** Two Metal5 bars cross the axis at the dummy rows and carry the fixed units' return
-  current from TP's side to TN's.
-
-TP and TN remain mirror images.
+- **Bank** (layout/bank.py). TN's half is drawn once and placed again as its mirror image for
+  TP, via cuts included (J3). Each half has its own three B-bar inverters, its own B and BN
+  lines in the channel (B on Metal3, BN on Metal1) and its own pin drops; B, VTUNE and VDD
+  are joined across the axis. Only the seven switches are drawn on the axis, each one cell
+  that is its own image under a half turn (an odd finger count). The MIMs sit in rows 0 to
+  6, with dummy rows below and above; row 7 holds bottom plates only, the band group's place
+  (step 6), and the channel keeps an x for its lines (BAND_LINES).
+- **Pair** (layout/pair.py). 96 units a device, ABBABAAB twelve times, on one diffusion of 3
+  um fingers with a dummy at each end: the pattern turned end for end is its complement, so
+  the pair is its own image under a half turn. Its TP and TN plates, Metal2 to TopMetal2
+  with full via arrays, run its whole length beside the diffusion; the TAIL bus (Metal3, 2.9
+  um) covers the diffusion between them. Its substrate ring ties to the core's ring on both
+  sides.
+- **Tail** (layout/tail.py). The mirror row is drawn as one half and its image about the
+  diode column; the logic is two rows at the bottom right. Its ROOM, 48 x 11.6 um above the
+  TAIL bus, is left for the regulated leg and the band's code units (steps 5 and 6), the tail
+  growing in height.
+- **Mirror check** (`make mirror`, layout/mirror.py): the core XORed with its image about the
+  axis on every layer, and the pair and each switch with their own half turn. The script
+  names its exceptions: the tail and the pins below it (single-ended), the pair's TAIL exit,
+  the PCells' pin annotations, and a 5 nm step of the grid in the PCells' contact rows.
+  Anything else prints and fails the build; a shape drawn on one side only is caught.
 
 ### 4.2 Each path's resistance
 
-The table gives each path on one side. Its resistance comes from the cut counts in the
-drawn GDS (`make layout`) and Magic's IHP values: Via1 to Via4 9 ohm a cut, TopVia1 2.2,
-TopVia2 1.1, a diffusion contact 17 and a poly contact 15; Metal2 to Metal5 88 mOhm/sq,
-TopMetal1 18 and TopMetal2 11. The equivalent parallel loss is X^2/r at 2.4 GHz for the
-capacitance behind the path. Its share is that of the tank's Rp, about 700 ohm at code 0 (slow,
-85 C). One side's loss counts twice in the differential Rp.
+At 2.4 GHz a series resistance r behind a capacitance C loads the tank like a parallel
+resistance X^2/r, with X = 1/(w C) (kit notes). One side's loss counts twice in the
+differential Rp; a path across the axis counts once. The values below are Magic's IHP values
+at 27 C (Via1 to Via4 9 ohm a cut, TopVia1 2.2, TopVia2 1.1, contact 17, poly contact 15;
+Metal2 to Metal5 88 mOhm/sq, TopMetal1 18, TopMetal2 11) and salicided poly's 7 ohm/sq; at
+85 C each rises 20 to 22% (section 4.3). Share of Rp at about 700 ohm (code 0, slow, 85 C).
 
-| path | what it is made of | r (ohm) | C behind it | X^2/r | share of Rp |
-|---|---|---|---|---|---|
-| coil exit to a fixed MIM, one side | TopMetal2 exit 4 um (0.033); rail 11.8 um with spine 2.5 um in parallel, 44 um to the middle row (0.036); row sheet 7.4 um (0.02); 9 TopVia2 a plate, six plates (0.02) | 0.11 | fixed MIM, 6 + 3 fine, 590 fF | 115 kOhm a side | 0.3% |
-| fixed MIMs' return, TP side to TN side | Metal5 mesh to the dummy rows (about 0.4); two Metal5 bars 8.8 x 15.8 um across the axis (0.08) | 0.5 | the fixed MIMs in series, 295 fF | 100 kOhm | 0.7% |
-| rail to the varactor's channel, one side | rail to the varactor (0.036); 12 TopVia2, 60 TopVia1, 220 Via4, 220 Via3, 147 Via2, 147 Via1, 200 contacts | 0.45 | varactor, 150 to 370 fF | 70 to 430 kOhm a side | 0.1 to 0.5% |
-| VTUNE, one varactor's gates to the other's | 122 poly contacts and 100 each of Via1 to Via3 a side; Metal4 and Metal5 bar 4.95 um tall over 37 um (0.33) | 1.1 | the varactors in series, 75 to 185 fF | 120 to 710 kOhm | 0.1 to 0.6% |
-| bank to the pair's drains, one side | join (0.005); plate of six metals 4.3 x 54.8 um fed from one end (0.022); 1026 cuts a level of Via2 to Via4, 256 TopVia1, 54 TopVia2 (0.05); 9 Via1 and 17 contacts a strip, 24 strips (0.08) | 0.16 | pair drains, about 250 fF | 440 kOhm a side | 0.1% |
-| bank to the pair's gates, one side | as above to the plate (0.07); 10 poly contacts and 8 Via1 a unit, 24 units (0.11) | 0.18 | pair gates, about 400 fF | 150 kOhm a side | 0.2% |
-| a switched unit's middle nodes | stacks of 24 cuts a level, three levels, each side (2.2); 3 Via1 a strip end on 3 and 2 strips (2.5); Metal2 (0.3) | 5, in series with the switch's 31 | one unit on, 44 fF | 450 kOhm a unit | 0.8% at code 7 |
+| path, one side | made of | r (ohm) | C behind it | share of Rp |
+|---|---|---|---|---|
+| coil exit down the rail to the pair's join | TopMetal2 exit 4 um (0.02); rail 11.8 um with spine 2.5 um in parallel, 97 um (0.080); join 18.7 um, TopMetal2 15.1 um with TopMetal1 5.8 um (0.011) | 0.11 | pair and varactor, about 0.9 pF | 0.6% |
+| the pair's plate, along its length | TopMetal2 and TopMetal1 5.1 um, Metal2 to Metal5 4.4 um, 103.7 um, fed from one end (0.117, a third of it for the spread load) | 0.04 | pair, about 0.65 pF | 0.1% |
+| plate to the pair's drains | 8 contacts and 7 Via1 a strip, 48 strips | 0.07 | drains, about 250 fF | 0.1% |
+| plate to the pair's gates | 10 poly contacts and 8 Via1 a unit, 48 units | 0.05 | gates, about 400 fF | 0.2% |
+| the pair's gate resistance (J2) | 7 ohm/sq x 3 um / (3 x 0.13 um) a finger, contacted at one end, 96 fingers | 0.56 | gates, about 400 fF | 0.7% |
+| coil exit to a fixed MIM | rail (0.036); row sheet 7.4 um (0.02); 9 TopVia2 a plate (0.02) | 0.08 | fixed MIM, 5 + 3 fine, about 500 fF | 0.3% |
+| fixed MIMs' return, TP's side to TN's | Metal5 mesh to the dummy rows (about 0.4); two Metal5 bars 8.8 x 15.8 um across the axis (0.08) | 0.5 | the fixed MIMs in series, about 250 fF | 0.6% |
+| rail to the varactor's channel | 12 TopVia2, 60 TopVia1, 220 of each of Via4 to Via1, 200 contacts | 0.45 | varactor, 150 to 370 fF | 0.1 to 0.5% |
+| VTUNE, one varactor's gates to the other's | 122 poly contacts and 100 each of Via1 to Via3 a side; Metal4 and Metal5 bar 4.95 um tall, 57 um | 1.1 | the varactors in series, 75 to 185 fF | 0.1 to 0.6% |
 
-A loss on one side counts twice in the differential Rp; a path across the axis counts once.
-The estimate adds to about 1.5 to 2.5% at code 0. Magic's rc extraction finds more. Its mesh
-also holds each plate's spreading resistance, and it puts all of a varactor's fingers on one
-node. The recorded run, not this table, is the figure that counts (section 4.3).
+The table adds to about 3% at code 0 at 27 C. Magic's rc extraction finds about three times
+more (section 4.3): its mesh holds each plate's spreading and each contact row's crowding,
+which the table leaves out. The recorded run, not this table, is the figure that counts.
 
 ### 4.3 The recorded run
 
-`make rc-loss` extracts two copies of the core, one with parasitics "c" (the sign-off) and one
-with "rc". It runs loopgain at slow and 85 C and tune at slow_cmin and fast_cmax on both, and
-writes build/records/rc-loss.txt. Both copies solve with KLU, since neither bench has a .noise.
-Run W is `make rc-loss` on the work tree of commit 3dc58d4, whose layout is that of commit
-ae5e9d7 (doc/design_review.rst, G1). It gave these figures:
+`make rc-loss` (benches/rc_loss.sh) extracts four copies of the core through signoff:
 
-| figure (slow, 85 C unless named) | c | rc | rc against c |
-|---|---|---|---|
-| Rp, code 0 at VTUNE 0 (ohm) | 706.1 | 673.0 | -4.68% |
-| Rp, code 7 at VTUNE 0 (ohm) | 530.1 | 507.8 | -4.22% |
-| Rp, code 0 at VTUNE 1.08 V (ohm) | 787.6 | 757.8 | -3.79% |
-| least loop gain, 9 points (code 7) | 2.756 | 2.655 | -3.65% |
-| f0, code 0 at VTUNE 1.08 V (GHz) | 2.553 | 2.549 | -0.13% |
-| f_low at slow_cmin (GHz) | 2.296 | 2.296 | 0.00% |
-| f_high at fast_cmax (GHz) | 2.509 | 2.515 | +0.21% |
-| least overlap at fast_cmax (MHz) | 32.7 | 35.0 | |
+- **c**, the sign-off's capacitance extraction;
+- **typ85**, with wire resistance: typical sheets and cuts at 85 C;
+- **typm40**, the same at -40 C, for slow_cmin;
+- **max85**, the process specification's maximum sheets and cuts at 85 C.
 
-The wiring costs Rp 3.8% to 4.7% over the nine points, against the 5% budget, and the worst is
-code 0 at VTUNE 0. The loop gain with the wiring stays at 2.655 or more, above the 2.5 the
-review asked for. Every coverage margin stays 20 MHz or more on both extractions: coverage_low
-53.5 and 53.7 MHz, coverage_high 59.3 and 64.5 MHz, overlap 32.7 and 35.0 MHz.
+The rc copies extract through a shadow of the kit whose Magic extraction style holds each
+layer's sheet and cut resistance at the bench's temperature, from the process
+specification's TC1 (2.13: 3400 ppm/K for Metal1, 3500 for Metal2 to Metal5, 3700 for
+TopMetal1, 3800 for TopMetal2; T0 = 27 C), rounded up to whole milliohms
+(benches/measure/rc_hot.py). Section 2.14 gives no TC1 for the cuts: each takes the TC1 of
+the metal above it. Magic extracts no gate resistance, so each pair finger gets rsh W / (3 L)
+in series with its gate, from 7.0 ohm/sq (typical) or 7.8 (maximum) at TC1 3100 ppm/K
+(2.7). The rc copies also bias loopgain.sp's replica pair at the mean of the pair's source
+terminals: their node "tail" otherwise lies at the tail mirror's drain, below the TAIL
+wiring's drop, and the replica's gm would read high (doc/failures.md, 35).
 
-Scratch runs apportioned what is left, on the layout just before its last change (the gates'
-five contact rows and the VTUNE line's second row). Each run moved one group of terminals onto
-the port, or kept one net's wire resistors and shorted the rest. At code 0, slow and 85 C, the
-rc extraction's Rp was 672.2 ohm against 706.8 ohm on the c extraction. Moving the pair's gates
-onto the port gave 687.3 ohm, its drains 684.1, the MIMs 682.9 and the varactors 681.9. VTUNE's
-resistors alone gave 699.2 ohm. No single path dominates any more.
+Each copy runs loopgain at slow and 85 C (c, typ85, max85) and tune at slow_cmin (c, typm40)
+and fast_cmax (c, typ85), with KLU. Two runs were recorded:
+
+- **Run H**, the layout of commit 7cecfb8 (before this redraw), in a worktree of it with this
+  script: Rp at code 0 706.1 ohm (c), 629.1 (typ85, -10.9%) and 609.0 (max85); least loop
+  gain 2.756 (c), 2.519 (typ85), 2.467 (max85). Its gates are 6 um fingers contacted at one
+  end (2.65 ohm a side at 85 C).
+- **Run R**, the layout of commit 6b6ffcb (the plain core), in its work tree:
+
+| figure (slow, 85 C) | c | rc hot, typical | against c | rc hot, maximum | against c |
+|---|---|---|---|---|---|
+| Rp, code 0 at VTUNE 0 (ohm) | 701.3 | 637.4 | -9.11% | 621.0 | -11.45% |
+| Rp, code 7 at VTUNE 0 (ohm) | 527.1 | 483.9 | -8.19% | 469.6 | -10.90% |
+| Rp, code 0 at VTUNE 1.08 V (ohm) | 781.6 | 715.1 | -8.51% | 699.4 | -10.52% |
+| least loop gain, 9 points | 2.703 | 2.531 | -6.37% | 2.506 | -7.31% |
+| f0, code 0 at VTUNE 1.08 V (GHz) | 2.542 | 2.535 | -0.25% | 2.533 | -0.33% |
+TUNE_ROWS
+
+The loop gain at slow and hot with maximum sheets is 2.506, at least 2.5 as the work order
+asks. The wiring costs Rp 8.2 to 9.1% at 85 C with typical sheets, over the 4.6% budget
+(4.6% before the band group's 0.4%): that budget stays open in signoff/pending. Three
+attempts are recorded in doc/failures.md (40): the plain core (9.1% at code 0), one
+TopMetal2 sheet over the rows (9.3%), and TopMetal1 and TopMetal2 wings beside the pair
+(8.7%, with 6 ohm of Rp lost to their capacitance on the c extraction). Scratch runs on run
+R's typ85 netlist, each moving one group of terminals onto the port (the rest as extracted),
+gave Rp at code 0 646.7 ohm (MIMs), 649.6 (varactors), 652.2 (pair drains) and 655.3 (pair
+gates' wiring) against 637.4; with the gate resistance alone removed, 644.0; with every TP
+and TN wire resistor shorted, 684.6; with every other wire resistor shorted, 645.4. The
+loss is spread over the tank's paths, with the pair's connections the largest part, and no
+single wire dominates.
+
+### 4.4 Current density (design review K12)
+
+Each narrow strip on the tank's and the tail's paths against the kit notes' limits (process
+specification 2.15, DC, 11 years at 105 C: Metal1 0.36 mA flat up to 0.36 um wide, Metal2 to
+Metal5 0.6 mA flat up to 0.3 um, 2 mA/um above; a contact 0.3 mA, Via1 to Via4 0.4 mA a
+cut). The currents are estimates from the circuit: the tail's 1.2 mA, the pair's drain
+current switching between 0 and the tail's (RMS about 0.85 mA a device), and the tank's
+capacitive currents V w C at 0.3 V peak a side; RMS is held against the DC limits.
+
+| strip | width | current (RMS) | limit | ratio |
+|---|---|---|---|---|
+| pair drain strip, Metal1 | 0.21 um | 0.85 mA / 48 = 18 uA | 0.36 mA | 0.05 |
+| pair source strip, Metal1 | 0.21 um | 1.2 mA / 97 = 12 uA | 0.36 mA | 0.03 |
+| pair source cuts, Via1 and Via2 | 7 a strip | 2 uA a cut | 0.4 mA | 0.01 |
+| pair gate pad, poly contacts | 10 a unit | 1.3 mA / 48 / 10 = 3 uA | 0.3 mA | 0.01 |
+| TAIL bus in the pair, Metal3 | 2.9 um | 1.2 mA | 5.8 mA | 0.21 |
+| TAIL join, core, Metal3 | 2.9 um | 1.2 mA | 5.8 mA | 0.21 |
+| TAIL bus in the tail, Metal3 | 1.2 um | 1.2 mA | 2.4 mA | 0.50 |
+| bank switch strip, Metal1 | 0.16 um | 0.23 mA / 3 = 78 uA | 0.36 mA | 0.22 |
+| bank switch stub, Via1 | 3 a strip end | 26 uA a cut | 0.4 mA | 0.07 |
+| bank switch exit, Metal2 | 0.6 um | 0.23 mA | 1.2 mA | 0.19 |
+| varactor strip, Metal1 | 0.21 um | 1.18 mA / 25 = 47 uA | 0.36 mA | 0.13 |
+| VTUNE gate line, poly contacts | 122 a side | 10 uA a contact | 0.3 mA | 0.03 |
+| tail mirror unit strip, Metal1 | 0.21 um | 50 uA | 0.36 mA | 0.14 |
+
+No strip is within a factor of two of its limit.
