@@ -29,21 +29,13 @@ METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMet
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"]   # VIAS[i] joins METALS[i], [i+1]
 
 # ------------------------------------------------------------------- rules
-ACT_W, ACT_S = 0.15, 0.21                        # Act.a, Act.b
-GAT_W, GAT_S, GAT_EXT, GAT_ACT_S = 0.13, 0.18, 0.18, 0.07   # Gat.a, Gat.b, Gat.c, Gat.d
+GAT_W = 0.13                                     # Gat.a
 CNT_W, CNT_S, CNT_S_ARRAY = 0.16, 0.18, 0.20     # Cnt.a, Cnt.b, Cnt.b1
 CNT_ACT_ENC, CNT_GAT_ENC = 0.07, 0.07            # Cnt.c, Cnt.d
-CNT_GAT_ACT_S, CNT_ACT_GAT_S, CNT_PSD_ENC = 0.14, 0.11, 0.09   # Cnt.e, Cnt.f, Cnt.g2
-PSD_W, PSD_S, PSD_ACT_ENC = 0.31, 0.31, 0.03     # pSD.a, pSD.b, pSD.c1
-PSD_NACT_S, PSD_NGATE_S, PSD_AREA = 0.18, 0.30, 0.25   # pSD.d, pSD.j, pSD.k
-LU_TIE_DIST, LU_TIE_EXT = 20.0, 6.0              # LU.b, LU.d1
-M1_W, M1_S, M1_AREA, M1_CNT_END = 0.16, 0.18, 0.09, 0.05   # M1.a, M1.b, M1.d, M1.c1
-M1_S_WIDE, M1_S_XWIDE = 0.22, 0.60               # M1.e, M1.f
-MN_W, MN_S, MN_AREA = 0.20, 0.21, 0.144          # Mn.a, Mn.b, Mn.d
-MN_S_WIDE, MN_S_XWIDE = 0.24, 0.60               # Mn.e, Mn.f
-TM1_W, TM1_S, TM2_W, TM2_S, TM2_S_WIDE = 1.64, 1.64, 2.00, 2.00, 5.00   # TM1.a/b, TM2.a/b/bR
+PSD_ACT_ENC = 0.03                               # pSD.c1
+M1_W, M1_CNT_END = 0.16, 0.05                    # M1.a, M1.c1
+MN_W = 0.20                                      # Mn.a
 V_W, V_S, V_S_ARRAY, V_END = 0.19, 0.22, 0.29, 0.05   # V1.a, V1.b, V1.b1, V1.c1
-TV1_W, TV1_S, TV2_W, TV2_S = 0.42, 0.42, 0.90, 1.06   # TV1.a/b, TV2.a/b
 # via: (width, space, space in a large array, enclosure)
 VIA_RULES = {
     "Via1": (V_W, V_S, V_S_ARRAY, V_END), "Via2": (V_W, V_S, V_S_ARRAY, V_END),
@@ -58,10 +50,6 @@ METAL_W = {"Metal1": M1_W, "Metal2": MN_W, "Metal3": MN_W, "Metal4": MN_W, "Meta
 # ------------------------------------------------------------------- shapes
 def snap(v):
     return round(round(v / GRID) * GRID, 4)
-
-
-def snap_up(v):
-    return round(math.ceil(v / GRID - 1e-6) * GRID, 4)
 
 
 def rect(cell, layer, x0, y0, x1, y1):
@@ -135,16 +123,6 @@ def poly_contact(cell, x0, y0, x1, y1):
         rect(cell, "Cont", x, cy - CNT_W / 2, x + CNT_W, cy + CNT_W / 2)
     return rect(cell, "Metal1", xs[0] - M1_CNT_END, cy - CNT_W / 2 - M1_CNT_END,
                 xs[-1] + CNT_W + M1_CNT_END, cy + CNT_W / 2 + M1_CNT_END)
-
-
-def wire(cell, layer, p0, p1, width):
-    """A straight horizontal or vertical wire, ends flush with the points."""
-    (xa, ya), (xb, yb) = p0, p1
-    if abs(ya - yb) < 1e-9:
-        return rect(cell, layer, min(xa, xb), ya - width / 2, max(xa, xb), ya + width / 2)
-    if abs(xa - xb) < 1e-9:
-        return rect(cell, layer, xa - width / 2, min(ya, yb), xa + width / 2, max(ya, yb))
-    raise ValueError(f"wire {p0} to {p1} is not straight")
 
 
 def ptap(cell, x0, y0, x1, y1, implant="pSD"):
