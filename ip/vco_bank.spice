@@ -46,8 +46,6 @@ XT01P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u           ; 10 fF di
 XT01N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
 XT02P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u
 XT02N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
-XT03P  TP    VSS   cap_cmim                  w=3.6u  l=3.6u
-XT03N  TN    VSS   cap_cmim                  w=3.6u  l=3.6u
 
 .ends vco_bank
 

@@ -30,7 +30,7 @@ for _kind, _p in (("cmim", UNIT), ("cmim", FINE), ("nmos", SWITCH), ("rhigh", BI
 ROWS = 7                           # one switched unit a row
 BAND_ROW = 7
 ROW_BIT = ["B2", "B1", "B2", "B0", "B2", "B1", "B2"]   # each bit centred on row 3
-FINE_SLOTS = {(2, 1): (0, 1), (4, 1): (2,)}            # 3 fine MIMs a side, trimmed: quadrants ll lr ul ur
+FINE_SLOTS = {(2, 1): (0, 1), (4, 1): ()}             # 2 fine MIMs a side, trimmed: quadrants ll lr ul ur
 FIXED = [(3, 1), (3, 2), (2, 2), (4, 2), (1, 1), (5, 1)]
 X0 = 8.5                           # axis to col 0's MIM
 PITCH = 9.4                        # 7.6 MIM, MIM.c rims, Mn.f
