@@ -5,11 +5,12 @@ rufwakevco review table
 The design review's findings, each with its failing case, its severity, the fix or the
 reason for none, and the test or run that covers it with its result. The first review covers
 the plan (R1 to R12) and the second review its cases 1 to 3. The review of run A covers F1
-to F6, the review of the work orders D1 to D5, and the review of the drawn core and the
-whole circuit G1 to G9 (section 7). Severity is read from the failing case: high where a row
+to F6, the review of the work orders D1 to D5, the review of the drawn core and the
+whole circuit G1 to G9 (section 7), and the review of the redrawn core J1 to J13 with the
+review of the work orders K10 to K12 (section 8). Severity is read from the failing case: high where a row
 of the specification or the chip's safety would be missed or wrongly passed, medium where a
 figure or margin would be wrong or unproven, and low for presentation, hygiene or a small
-figure. G1 to G9 keep the severities their review gave them.
+figure. G1 to G9, J1 to J13 and K10 to K12 keep the severities their reviews gave them.
 
 1. Runs
 =======
@@ -619,3 +620,185 @@ waveforms, and by rerunning benches at single corners. Each result names the run
      - the plot and its caption
      - doc/img/layout.png from ``make layout`` at commit a7e6ae2 (the layout of ae5e9d7),
        520 x 900 pixels, the four groups boxed and named
+
+8. Review of the redrawn core (J1 to J13) and of the work orders (K10 to K12)
+============================================================================
+
+Runs of this section, besides run R and run H (doc/design.md, 4.3):
+
+- **Run R**: ``make rc-loss`` in the work tree of commit 6b6ffcb (the plain core with 5 fixed
+  and 3 fine MIM units; the final trim removed one fine unit, 10 fF differential), typical
+  sheets at 85 C and -40 C and maximum sheets at 85 C.
+- **Run H**: the same script in a worktree of commit 7cecfb8, the layout before the redraw.
+- **Run S**: ``.ci/run`` on a clean clone of the final commit with an empty HOME (section 1
+  of the README names its figures).
+- **Run K**: ``make crossings`` with its six corner crossings left out (``CROSSINGS=``), on
+  the final layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
+- **Scratch**: single-bench runs of the helpers and of the layout work, named in each row with
+  the tree they ran on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 7 28 20 20 20
+
+   * - id
+     - severity
+     - finding and failing case
+     - fix, or why none
+     - test or run
+     - result
+   * - J1
+     - high
+     - The wiring loss was measured with room-temperature metal at an 85 C bench: Magic's
+       values are typical sheets at 27 C; every wire resistance x1.22 took Rp at code 0 from
+       -4.68% to -5.68%
+     - ``make rc-loss`` extracts through a shadow kit whose Magic style holds each layer's
+       sheet and cut resistance at the bench's temperature from its TC1, typical and
+       maximum sheets; loopgain's replica biased at the pair's mean source voltage
+       (doc/failures.md, 35 and 36)
+     - ``make rc-loss``: c, rc hot typical and rc hot maximum side by side
+     - run H (7cecfb8): Rp at code 0 -10.9% (typical, 85 C), loop gain 2.467 with maximum
+       sheets; run R (plain core): -8.2 to -9.1% at the nine points, loop gain 2.531
+       (typical) and 2.506 (maximum), at least 2.5; the 4.6% budget missed after three
+       attempts (doc/failures.md, 40), open in signoff/pending
+   * - J2
+     - medium
+     - The pair's gate resistance was counted nowhere: 6 um fingers contacted at one end,
+       2.2 ohm a side, about 2.7% of Rp
+     - fingers of 3 um (a quarter of the resistance, 0.56 ohm a side at 27 C); both-end
+       contacts would need TN's gate line beside TP's plate; the rc copies add rsh W / (3 L)
+       per finger at the bench's temperature
+     - ``make rc-loss``'s gate term; doc/design.md 2.1 and 4.2
+     - run R: 0.662 ohm a side at 85 C (typical), 0.737 (maximum); removing it alone gave Rp
+       644.0 against 637.4 ohm at code 0 (scratch, run R's netlist): 1.0%
+   * - J3
+     - medium
+     - TP and TN were not mirror images in the bank: TopVia2 126 against 170 cuts, the bit
+       inverters, B lines and pin drops on TP's side, both pair VSS ties to the right ring
+     - TN's half of the bank drawn once and placed again as its mirror image, cuts
+       included; an inverter set, B and BN lines and pin drops in each half; the switches and
+       the pair, drawn as their own half-turn images; the pair's ring tied to both sides
+     - ``make mirror`` (layout/mirror.py) in CI, with tests/test_mirror.py planting one-sided
+       shapes; the c extraction's TP and TN capacitance
+     - run S: 0 differences but the named exceptions (the tail and the pins below it, the
+       pair's TAIL exit, the PCells' pin annotations, a 5 nm grid step); each planted shape
+       found; TP_TN_CAP
+   * - J4
+     - medium
+     - layout/ held a schematic writer, a placer and a track assigner (a LOGIC table, a
+       Device class, Channel.assign over permutations, pins slid until they fit, ports
+       dropped with collision checks), about 2,000 lines
+     - the core drawn by hand: literal coordinates and track numbers with their reasons,
+       kit.py keeping the constants and the few calls every group uses; the tail by helper
+       C; 1,197 lines for kit, pair, bank, tail and vco_core
+     - the review reads it; DRC, LVS, the mirror check
+     - run S: vco_core DRC zero, LVS match, SIGNOFF PASS; the before-stop hook finds no
+       placer, track assigner or netlist table
+   * - J5
+     - medium
+     - The oxide rows skipped the worst code and the boost at fast and cold: code 7 read
+       1.6254 V on CI's deck and 1.6271 V during BOOST, with no start-up row at -40 C
+     - oxide.sp covers codes 0, 5 and 7 (helper A); a start-up oxide row at fast and -40 C,
+       oxide_varactor_startup_fast_cold (helper B)
+     - the rows oxide_varactor_fast_cold, oxide_varactor_mismatch and
+       oxide_varactor_startup_fast_cold
+     - OXIDE_ROWS
+   * - J6
+     - low
+     - The path table understated the pair's paths: it left out about 90 um of rail, 0.16
+       against 0.39 ohm
+     - the rail from the coil's exit to the pair's join, the pair's plate and the gate
+       resistance as their own rows
+     - doc/design.md, 4.2
+     - the table's rows; the recorded run R's Rp, not the table, is the figure that counts
+   * - J7
+     - low
+     - The bias error at BOOST's fall was sampled before the bypass opens (-0.2 mV where
+       -3.95 mV follows at fast_cmax); XBYN's comment claimed it cancels XBYP's kick
+     - nbias_err_boost is the mean over BOOST's fall +5 to +15 ns; XBYN's comment says what
+       it does: off at slow, its kick not cancelled (helper B)
+     - startup.sp and envelope.py, with their tests
+     - scratch on 7cecfb8's layout (helper B): tt -2.71 / -2.76 mV, slow -2.40 / -2.31, fast
+       -4.49 / -4.50, fast_cmax -3.96 / -3.99, slow_cmin -2.88 / -2.91 (codes 0 / 7);
+       NBIAS_S
+   * - J8
+     - low
+     - The benches that start at the operating point measured before NBIAS settled, about 3
+       mV below its oscillating level
+     - power, buffer, tune and oxide hold NBIAS at IBIAS through 3 kOhm, as the start-up
+       final does, and print its offset; noise takes its operating point the same way
+       (helper A; doc/failures.md, 41)
+     - the benches print nbias_offset_mv
+     - scratch on 7cecfb8's layout (helper A): the held level within 0.02 to 0.09 mV of the
+       operating point; the unheld benches had read NBIAS 2.77 to 2.95 mV high (power at tt
+       3.6146 mW unheld, 3.5345 mW held); OFFSET_S
+   * - J9
+     - low
+     - The system bench's range margin could not fail: it compares the frequency with code
+       5's range from the same run
+     - renamed vtune_headroom_mhz, VTUNE's headroom within the written code; the B checks
+       carry the code (helper A)
+     - benches/measure/system.py and its test
+     - the figure's name; no row reads it
+   * - J10
+     - low
+     - drift_100ns meant nothing at slow: its reference window lay inside the growth (+40 to
+       +56%)
+     - replaced by drift_after_boost: the window's last 20 ns against BOOST's fall +10 to
+       +20 ns (helper B)
+     - startup_reenable.sp and envelope.py, with their tests
+     - DRIFT_S
+   * - J11
+     - low
+     - The Leeson estimate took Q and Rp from the idle tank (Q 11.27, Rp 645 ohm at 2.311
+       GHz), and counted the varactors' and switches' channel noise as excess
+     - Rp and Q of the enabled tank at its oscillating frequency, the pair's own loading
+       kept in the tank; F term by term, each device sorted by role (helper A;
+       doc/failures.md, 43)
+     - noise.sp and leeson.py print their inputs; tests/test_leeson.py pinned to 0.05 dB
+     - scratch on 7cecfb8's layout (helper A), tt: Rp 518.7 ohm, Q 9.05 at 2.3315 GHz, F
+       3.142 (pair 2.137, tail 3.5e-7, the rest 0.0046), -118.84 dBc/Hz; NOISE_S
+   * - J12
+     - low
+     - Power-down with IBIAS left on was not covered; the datasheet allowed it
+     - the datasheet requires the reference off while EN is low and says what the macro
+       does if it is not; powerdown.sp's second case runs with IBIAS on (helper A)
+     - powerdown.sp, case 2; the row powerdown_ibias_on_node (<= 1.65 V)
+     - PD_S
+   * - J13
+     - medium
+     - The coverage had no allowance for the coil model's error: a coil 3% below the model
+       left 18.7 MHz at slow_cmin
+     - ``make crossings`` runs the coverage corners with the coil's inductance at -3% and +3%
+       (helper A); the datasheet states the allowance and the -6% point that misses
+       (doc/failures.md, 44)
+     - ``make crossings``' coil table
+     - COIL_K
+   * - K10
+     - medium
+     - The plain core would be drawn twice and leave no reserve: 5% at 85 C left nothing
+       for the band group; no place for the band's tail units
+     - the loss measured hot on HEAD first (run H), the core drawn once with the gate
+       resistance a quarter; the bank's row 7 and the channel's BAND lines left for the band
+       group, the tail's ROOM for the regulated leg and the band units, marked in
+       doc/img/layout.png
+     - ``make rc-loss``; the layout plot
+     - run R: 8.2 to 9.1% against the 4.6% budget, open in signoff/pending; the places left
+       empty: bank row 7 (its bottom plates only), the tail's 48 x 11.6 um ROOM
+   * - K11
+     - medium
+     - J12's first fix could not pass on an ideal reference: the benches' IBIAS is an ideal
+       50 uA source
+     - the datasheet requires the reference off while EN is low; one case with IBIAS on
+       prints the VDD pin's current and the highest node voltage
+     - powerdown.sp, case 2
+     - as J12
+   * - K12
+     - low
+     - A current-density violation that is not one: 0.21 um Metal1 at 0.27 mA is under the
+       flat 0.36 mA for lines up to 0.36 um
+     - each narrow strip on the tank's and tail's paths held against the kit notes' limits,
+       the flat limit included
+     - doc/design.md, 4.4
+     - no strip within a factor of two of its limit; the highest ratio 0.50 (the tail's 1.2
+       um TAIL bus at 1.2 mA)
