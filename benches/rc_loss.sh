@@ -35,9 +35,9 @@ for p in c typ85 typm40 max85; do
   sed -i "s/^parasitics = \"c\"/parasitics = \"$par\"/" "$tree/signoff/vco_core.toml"
   grep -q "^parasitics = \"$par\"" "$tree/signoff/vco_core.toml" || { echo "rc-loss: no parasitics key"; exit 1; }
   # KLU (neither bench has a .noise): the rc tune from about 6 to about 1.5 minutes a point.
-  sed -i 's/^options = "method=gear reltol=$reltol"$/options = "method=gear reltol=$reltol klu"/; 1i patience = 2' \
+  sed -i 's/^options = "method=gear reltol=$reltol rshunt=1e12"$/options = "method=gear reltol=$reltol rshunt=1e12 klu"/; 1i patience = 2' \
     "$tree/signoff/rufwakevco.toml"
-  grep -q 'reltol klu"$' "$tree/signoff/rufwakevco.toml" || { echo "rc-loss: no [spice] options line"; exit 1; }
+  grep -q 'rshunt=1e12 klu"$' "$tree/signoff/rufwakevco.toml" || { echo "rc-loss: no [spice] options line"; exit 1; }
   kit=$PDK_ROOT
   if [ "$p" != c ]; then
     kit=$kits/$p

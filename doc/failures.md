@@ -312,3 +312,10 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     overlapping Via2. Fix: the code bits moved 0.23 um left, the EN pin into column 8's drop;
     the footer drops 0.3 um wide (Mn.d); the BD line started 0.025 um earlier (V1.c1)
     (helper C).
+
+50. **Three runs of the first CI on the plain core stopped with "timestep too small"** (run S:
+    the start-up at tt and at slow's first sample, 4 ns into code 7's run after code 0's; the
+    system bench at fast_cmax at its first clock edge, 2 ns), always at vdd#branch. The same
+    decks alone, or code 7 alone, ran through. Fix: rshunt=1e12 in the configuration's spice
+    options, a 1 TOhm path from every node to ground; the failing decks then ran through
+    (scratch, run S's folders).
