@@ -682,7 +682,9 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        shapes; the c extraction's TP and TN capacitance
      - run S: 0 differences but the named exceptions (the tail and the pins below it, the
        pair's TAIL exit, the PCells' pin annotations, a 5 nm grid step); each planted shape
-       found; TP_TN_CAP
+       found; the c extraction (``make extract``, final layout): TP 283.86 fF and
+       TN 283.86 fF to the other nets, 36.03 fF between them (run L's core: 223.0 and
+       222.7 fF)
    * - J4
      - medium
      - layout/ held a schematic writer, a placer and a track assigner (a LOGIC table, a
