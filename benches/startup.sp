@@ -30,8 +30,8 @@ CLP    outp  0     200f                                                 ; mixer 
 CLN    outn  0     200f
 
 *------------------------------------------------------------------- tank seed
-VRI    ri    0     dc 0 trrandom(2 {tsn} 0 1 0)
-VRQ    rq    0     dc 0 trrandom(2 {tsn} 0 1 0)
+VRI    ri    0     dc 0 trrandom(2 {tsn} {tsn/2} 1 0)                   ; draws half a step off the deck's round-time edges
+VRQ    rq    0     dc 0 trrandom(2 {tsn} {tsn/2} 1 0)
 BNZ    xdut.tp xdut.tn i={gn}*(v(ri)*cos(6.283185307*{f0}*time)+v(rq)*sin(6.283185307*{f0}*time))
 INZ    xdut.tp xdut.tn dc 0 ac 1                                        ; .noise probe
 IKICK  xdut.tn xdut.tp pwl(0 0 {tk-tw} 0 {tk-tw/2} {2*qk/tw} {tk} 0)   ; charge kick, ends at tk

@@ -316,6 +316,11 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
 50. **Three runs of the first CI on the plain core stopped with "timestep too small"** (run S:
     the start-up at tt and at slow's first sample, 4 ns into code 7's run after code 0's; the
     system bench at fast_cmax at its first clock edge, 2 ns), always at vdd#branch. The same
-    decks alone, or code 7 alone, ran through. Fix: rshunt=1e12 in the configuration's spice
-    options, a 1 TOhm path from every node to ground; the failing decks then ran through
-    (scratch, run S's folders).
+    decks alone, or code 7 alone, ran through. First fix: rshunt=1e12 in the configuration's
+    spice options; run S's failing decks then ran through, but run T stopped four others the
+    same way (the start-up at tt's sample 7 and slow's sample 2 at 4 ns, the system bench at
+    slow at 2 ns). Cause: the tank noise's trrandom draws change every 1 ns from t = 0, so a
+    draw's step fell on the deck's own round-time edges (the calibration run's end at 4 ns,
+    the first clock edge at 2 ns), and the step control collapsed there. Fix: the draws start
+    half a step late (trrandom's delay tsn/2) in the start-up, re-enable and system decks; run
+    T's three failing folders then ran through (scratch), with rshunt kept.
