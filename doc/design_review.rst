@@ -630,8 +630,14 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
   and 3 fine MIM units; the final trim removed one fine unit, 10 fF differential), typical
   sheets at 85 C and -40 C and maximum sheets at 85 C.
 - **Run H**: the same script in a worktree of commit 7cecfb8, the layout before the redraw.
-- **Run S**: ``.ci/run`` on a clean clone of the final commit with an empty HOME (section 1
-  of the README names its figures).
+- **Runs S and T**: ``.ci/run`` on clean clones of commits 78afc86 and 6b7e4f6 with an empty
+  HOME: each stopped three or four start-up and system runs with
+  "timestep too small" (doc/failures.md, 50), every other row met.
+- **Run U**: ``.ci/run`` on a clean clone of commit f9314f0, 2026-12-26, with an empty HOME:
+  both configurations SIGNOFF PASS (``signoff/rufwakevco.toml`` in 845 s,
+  ``signoff/vco_core.toml`` in 76 s), 214 tests passed, 878 s of signoff, 100.7 core-minutes
+  of CPU (user plus sys); the three planted faults of the macro and the layout's caught;
+  signoff/pending held the one row of the wiring budget.
 - **Run K**: ``make crossings`` with its six corner crossings left out (``CROSSINGS=``), on
   the final layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
 - **Scratch**: single-bench runs of the helpers and of the layout work, named in each row with
@@ -680,7 +686,7 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        the pair, drawn as their own half-turn images; the pair's ring tied to both sides
      - ``make mirror`` (layout/mirror.py) in CI, with tests/test_mirror.py planting one-sided
        shapes; the c extraction's TP and TN capacitance
-     - run S: 0 differences but the named exceptions (the tail and the pins below it, the
+     - run U: 0 differences but the named exceptions (the tail and the pins below it, the
        pair's TAIL exit, the PCells' pin annotations, a 5 nm grid step); each planted shape
        found; the c extraction (``make extract``, final layout): TP 283.86 fF and
        TN 283.86 fF to the other nets, 36.03 fF between them (run L's core: 223.0 and
@@ -694,7 +700,7 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        kit.py keeping the constants and the few calls every group uses; the tail by helper
        C; 1,197 lines for kit, pair, bank, tail and vco_core
      - the review reads it; DRC, LVS, the mirror check
-     - run S: vco_core DRC zero, LVS match, SIGNOFF PASS; the before-stop hook finds no
+     - run U: vco_core DRC zero, LVS match, SIGNOFF PASS; the before-stop hook finds no
        placer, track assigner or netlist table
    * - J5
      - medium
@@ -704,7 +710,10 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        oxide_varactor_startup_fast_cold (helper B)
      - the rows oxide_varactor_fast_cold, oxide_varactor_mismatch and
        oxide_varactor_startup_fast_cold
-     - OXIDE_ROWS
+     - run U at fast and -40 C: codes 0, 5 and 7, worst 1.626 V (oxide_varactor_fast_cold);
+       8 samples 1.608 to 1.640 V (oxide_varactor_mismatch); start-up 1.634 V
+       (oxide_varactor_startup_fast_cold), each under 1.65 V; the loop of step 5 is to bring
+       them under 1.60 V
    * - J6
      - low
      - The path table understated the pair's paths: it left out about 90 um of rail, 0.16
@@ -722,7 +731,8 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
      - startup.sp and envelope.py, with their tests
      - scratch on 7cecfb8's layout (helper B): tt -2.71 / -2.76 mV, slow -2.40 / -2.31, fast
        -4.49 / -4.50, fast_cmax -3.96 / -3.99, slow_cmin -2.88 / -2.91 (codes 0 / 7);
-       NBIAS_S
+       run U on the plain core, codes 0 / 7: tt -2.01 / -2.07 mV, slow -1.83 / -1.73, fast
+       -3.62 / -3.65, slow_cmin -2.29 / -2.29, fast_cmax -3.19 / -3.20
    * - J8
      - low
      - The benches that start at the operating point measured before NBIAS settled, about 3
@@ -733,7 +743,8 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
      - the benches print nbias_offset_mv
      - scratch on 7cecfb8's layout (helper A): the held level within 0.02 to 0.09 mV of the
        operating point; the unheld benches had read NBIAS 2.77 to 2.95 mV high (power at tt
-       3.6146 mW unheld, 3.5345 mW held); OFFSET_S
+       3.6146 mW unheld, 3.5345 mW held); run U: 0.01 to 0.09 mV in power, buffer, tune
+       and oxide at every corner; power at tt 3.531 mW
    * - J9
      - low
      - The system bench's range margin could not fail: it compares the frequency with code
@@ -749,7 +760,7 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
      - replaced by drift_after_boost: the window's last 20 ns against BOOST's fall +10 to
        +20 ns (helper B)
      - startup_reenable.sp and envelope.py, with their tests
-     - DRIFT_S
+     - run U: drift_after_boost +0.006 to +0.155% at every corner and both re-enable edges
    * - J11
      - low
      - The Leeson estimate took Q and Rp from the idle tank (Q 11.27, Rp 645 ohm at 2.311
@@ -759,14 +770,17 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        doc/failures.md, 43)
      - noise.sp and leeson.py print their inputs; tests/test_leeson.py pinned to 0.05 dB
      - scratch on 7cecfb8's layout (helper A), tt: Rp 518.7 ohm, Q 9.05 at 2.3315 GHz, F
-       3.142 (pair 2.137, tail 3.5e-7, the rest 0.0046), -118.84 dBc/Hz; NOISE_S
+       3.142 (pair 2.137, tail 3.5e-7, the rest 0.0046), -118.84 dBc/Hz; run U at tt: Rp 519.6 ohm, Q 9.08 at 2.3285 GHz, F 3.126 (pair
+       2.121, tail 6e-9, the rest 0.0047), -119.11 dBc/Hz; worst -117.51 dBc/Hz (fast_cmax)
    * - J12
      - low
      - Power-down with IBIAS left on was not covered; the datasheet allowed it
      - the datasheet requires the reference off while EN is low and says what the macro
        does if it is not; powerdown.sp's second case runs with IBIAS on (helper A)
      - powerdown.sp, case 2; the row powerdown_ibias_on_node (<= 1.65 V)
-     - PD_S
+     - run U at fast: the VDD pin 0.2254 uA with IBIAS on (0.2253 uA with it off), the
+       IBIAS pin at 16.76 mV, the highest node VDD itself (1.32 V); the row met at every
+       corner
    * - J13
      - medium
      - The coverage had no allowance for the coil model's error: a coil 3% below the model

@@ -309,3 +309,51 @@ capacitive currents V w C at 0.3 V peak a side; RMS is held against the DC limit
 | tail mirror unit strip, Metal1 | 0.21 um | 50 uA | 0.36 mA | 0.14 |
 
 No strip is within a factor of two of its limit.
+
+## 5. CI's cost (design review K3, K9)
+
+Run U, the final `.ci/run` of this step on a clean clone with an empty HOME on 8 cores, took
+878 s of signoff and 100.7 core-minutes of CPU (user plus sys, which .ci/run prints): within
+the work order's 110, which leaves 25 for the regulation loop and 15 for the band inside the
+150 of CI's budget (and 9 to spare). The table gives each bench's runs in run U and their
+summed run time, one thread a run, from its folders' timestamps (benches/measure/ci_cost.py:
+a run from its run.log.cmd to its run.log, a command bench from its folder's first to last
+file, a fault whole). Its core-minutes are its share of the runs' time times run U's CPU
+time, so the build, DRC, LVS, extraction and the tests, which have no folder, are spread over
+the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight cores.
+
+| bench | runs | run time (s) | share | core-minutes |
+|---|---|---|---|---|
+| rufwakevco: startup | 18 | 2655 | 44.2% | 44.5 |
+| rufwakevco: startup_reenable | 5 | 858 | 14.3% | 14.4 |
+| rufwakevco: tune | 5 | 837 | 13.9% | 14.0 |
+| rufwakevco: system | 5 | 468 | 7.8% | 7.8 |
+| rufwakevco: oxide | 14 | 394 | 6.6% | 6.6 |
+| rufwakevco: noise | 5 | 161 | 2.7% | 2.7 |
+| rufwakevco: buffer | 5 | 138 | 2.3% | 2.3 |
+| vco_core: core_loopgain | 5 | 108 | 1.8% | 1.8 |
+| rufwakevco: flow | 1 | 71 | 1.2% | 1.2 |
+| rufwakevco: fault vco_ctrl_band_without_wr | 1 | 67 | 1.1% | 1.1 |
+| rufwakevco: model | 1 | 61 | 1.0% | 1.0 |
+| rufwakevco: fault bank_b2_on_b1 | 1 | 51 | 0.8% | 0.8 |
+| rufwakevco: loopgain | 6 | 34 | 0.6% | 0.6 |
+| rufwakevco: power | 1 | 32 | 0.5% | 0.5 |
+| rufwakevco: logic | 1 | 30 | 0.5% | 0.5 |
+| rufwakevco: powerdown | 5 | 25 | 0.4% | 0.4 |
+| rufwakevco: fault oneshot_rc_from_vdd | 1 | 16 | 0.3% | 0.3 |
+| vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 |
+| all runs | 81 | 6012 | 100% | 100.7 |
+
+What brought it down from 124 to 129 core-minutes (run N; the review's clean clone of 7cecfb8:
+128.7), without taking a corner, sample, code or
+window from any row (helper B's scratch runs on 7cecfb8, CPU a run at tt before and after):
+
+- the start-up final value starts settled, kicked to the amplitude the start-up run ends
+  with, and lasts 60 ns rather than 80 (172 to 162 s);
+- the re-enable run starts near its settled amplitude, with EN's first fall at 30 ns rather
+  than 80 (212 to 181 s);
+- the system bench keeps trtol 7 with its XSPICE devices (`set xtrtol=7`; ngspice had cut it
+  to 1): 199 to 107 s.
+
+The rows added in this step cost about 3 core-minutes: the start-up oxide row at fast and
+-40 C (one start-up run) and code 7 in the oxide deck (14 runs, one more code each).
