@@ -344,9 +344,9 @@ the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight c
 | vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 |
 | all runs | 81 | 6012 | 100% | 100.7 |
 
-What brought it down from 124 to 129 core-minutes (run N; the review's clean clone of 7cecfb8:
-128.7), without taking a corner, sample, code or
-window from any row (helper B's scratch runs on 7cecfb8, CPU a run at tt before and after):
+What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
+100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
+on 7cecfb8, CPU a run at tt before and after):
 
 - the start-up final value starts settled, kicked to the amplitude the start-up run ends
   with, and lasts 60 ns rather than 80 (172 to 162 s);
