@@ -10,23 +10,25 @@ doc/failures.md.
 
 Every figure names the run that made it and what it was simulated on: the extracted layout
 (Magic's capacitance extraction of the drawn core, with the coil, one-shot and buffer as
-schematics), the schematic, or the model. The runs are listed in section 15.
+schematics), the schematic, or the model. The runs are listed in section 15; the sign-off's
+figures are all from run U, the last CI run.
 
 ## 1. Description
 
 The macro is an NMOS cross-coupled LC oscillator at 1.2 V. Its main features are these, with
-the figures of run L on the extracted layout (section 5):
+the figures of run U on the extracted layout (section 5):
 
 - a 2.4 GHz band covered at every corner by eight bank codes over a tuning voltage of 0 to
   1.08 V, with adjacent codes overlapping;
-- start-up from power-down in at most 47 ns at any corner (the limit is 300 ns), helped by a
-  one-shot that bypasses the tail's bias filter for about 70 ns after enable;
+- start-up from power-down in at most 46.6 ns at any corner (the limit is 300 ns), helped by a
+  one-shot that bypasses the tail's bias filter for about 72 ns after enable;
 - a tail current that follows the bank code, which holds the loop gain and the swing nearly
   flat across the band;
 - a differential source-follower buffer for a mixer's LO port of 200 fF per side;
-- a power-down current of at most 0.21 uA, with every current path cut by stacked footers;
-- a coil from the project's own spiral sizer, a core drawn by a script and signed off
-  extracted, an event-free Verilog-A model, and a small SystemVerilog controller, vco_ctrl.
+- a power-down current of at most 0.23 uA, with every current path cut by stacked footers;
+- a coil from the project's own spiral sizer, a core drawn by hand in a script, each half of
+  its matched groups the mirror image of the other, and signed off extracted, an event-free
+  Verilog-A model, and a small SystemVerilog controller, vco_ctrl.
 
 ## 2. Block diagram
 
@@ -41,11 +43,11 @@ and the bank; the coil, the one-shot and the buffer sit beside it in the macro, 
                   +--+---------+--+
                  TP  |         |  TN
    VTUNE --> vco_var |         |  PMOS varactors: gate on VTUNE; channel and n-well on the tank
- B2 B1 B0 -> vco_bank|         |  6 fixed + 3 fine MIM units, 7 switched units (1:2:4)
+ B2 B1 B0 -> vco_bank|         |  5 fixed + 2 fine MIM units, 7 switched units (1:2:4)
             vco_pair +--X------+  NMOS cross-coupled pair              TP/TN --> vco_buf --> OUTP/OUTN
                         | TAIL                                          (source followers)  (mixer)
  IBIAS ---> vco_tail ---+  mirror 1:16 + 1 unit a bank unit, RC-filtered gate, bypass, boost --NBIAS--> vco_buf
- EN ------> vco_oneshot --BOOST--> vco_tail   (~70 ns pulse after EN rises; re-armed when EN falls)
+ EN ------> vco_oneshot --BOOST--> vco_tail   (~72 ns pulse after EN rises; re-armed when EN falls)
 
  clk rst_n en_req band_wr band[2:0] --> vco_ctrl --> en, b[2:0] (to EN, B2..B0 through inverters), ready
 ```
@@ -56,17 +58,17 @@ and the bank; the coil, the one-shot and the buffer sit beside it in the macro, 
 
 The macro's pins follow the subcircuit line of ip/rufwakevco.spice and the model's port list.
 The ranges are those over which the figures of section 5 hold. The figures in the notes are
-run L's on the extracted layout, except the local tuning gain, which is the model's with run
-L's fit at tt (section 6.1).
+run U's on the extracted layout, except the local tuning gain, which is the model's with run
+U's fit at tt (section 6.1).
 
 | pin | direction | range | notes |
 |---|---|---|---|
 | VDD | supply | 1.08 to 1.32 V | the tank's common mode, through the coil's centre tap |
 | VSS | ground | 0 V | also the substrate |
 | EN | input, CMOS | 0 / VDD | high: run. Low: power-down, every current path cut by stacked footers. A low of 31 ns or more re-arms the one-shot; vco_ctrl keeps EN low for at least 2 cycles (62.5 ns). The benches drive it through a kit inverter (sg13g2_inv_1) |
-| B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, and each step is about 27 to 48 MHz lower. Each bank unit switched in also adds one 50 uA unit to the tail. The benches drive each bit through a kit inverter |
-| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE: a mean gain of 58 to 143 MHz/V over a code's range, locally up to about 310 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
-| IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD; settled no later than EN rises. While EN is low the macro sinks it to VSS and holds every bias node at 0 V, with IBIAS on or off |
+| B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, and each step is about 26 to 48 MHz lower. Each bank unit switched in also adds one 50 uA unit to the tail. The benches drive each bit through a kit inverter |
+| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE: a mean gain of 59 to 142 MHz/V over a code's range, locally up to about 305 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
+| IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD; settled no later than EN rises. It must be off while EN is low: the power-down figures hold with IBIAS at 0 A. If it is left on, the macro sinks it to VSS through a 2 um switch and holds every bias node low: the pin sits at 16.7 to 20.1 mV and no node of the macro rises above VDD, but the 50 uA flows from the supply (section 7; powerdown bench, case 2) |
 | OUTP, OUTN | output | DC 0.38 to 0.73 V | LO outputs into the mixer's port, 200 fF per side (buffer bench, both end codes, five corners) |
 
 ### 3.2 The controller
@@ -90,8 +92,8 @@ Its rules are these:
   cycles (62.5 ns), and after a reset for at least 2 whole cycles from the first edge. This
   re-arms the one-shot (design review R11).
 - ready rises 10 cycles (312.5 ns) after en rises, and falls with en. The macro settles in at
-  most 46.8 ns at the five corners and 49.1 ns over the slow corner's mismatch samples (run
-  L, section 5), so ready leaves a margin of 263 ns or more.
+  most 46.6 ns at the five corners and 48.3 ns over the slow corner's mismatch samples (run
+  U, section 5), so ready leaves a margin of 264 ns or more.
 - b loads band only at a clock edge with band_wr high, whether en is high or low, and holds
   otherwise (second review, case 3).
 - Reset clears en, ready and b.
@@ -112,49 +114,52 @@ corner at 85 C) and fast and cold (the fast corner at -40 C) are run as project 
 
 ## 5. Performance
 
-The following table gives the specification's rows at the five corners (run L, extracted
+The following table gives the specification's rows at the five corners (run U, extracted
 layout, with the estimated wire loads outside the core that ip/rufwakevco.spice carries).
 Each figure is the worse of the bench's cases, as the row's text says; an empty cell is a
-corner where the specification does not judge the row.
+corner where the specification does not judge the row. The benches run at trtol 7 with 10 ps
+steps, which reads the frequency about 0.46% low and the amplitude 0.8% low against trtol 0.2
+and 2 ps steps (tt, code 0; doc/failures.md, 48).
 
 | row | limit | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|---|
-| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V (GHz) | <= 2.35 | 2.231 | 2.195 | 2.263 | 2.296 | 2.170 |
-| coverage_high: highest frequency (GHz) | >= 2.45 | 2.600 | 2.584 | 2.581 | 2.666 | 2.509 |
-| coverage_overlap: least overlap of adjacent codes (MHz) | >= 0 | 68.0 | 73.1 | 41.7 | 89.0 | 32.7 |
-| startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 24.7 | 46.8 | 20.9 | 40.3 | 23.6 |
-| buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 891 | 750 | 831 | 847 | 804 |
-| power: after the one-shot, higher end code (mW) | <= 7.2 | 3.61 | | | | |
-| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.0035 | 0.00007 | 0.212 | 0.00007 | 0.212 |
-| phase_noise (stretch): Leeson ESTIMATE, mid-tune (dBc/Hz) | <= -110 | -118.9 | -118.2 | -117.7 | -118.6 | -117.6 |
-| startup_fast (stretch) (ns) | <= 150 | 24.7 | | | | |
+| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V (GHz) | <= 2.35 | 2.230 | 2.196 | 2.259 | 2.287 | 2.175 |
+| coverage_high: highest frequency (GHz) | >= 2.45 | 2.596 | 2.583 | 2.572 | 2.651 | 2.512 |
+| coverage_overlap: least overlap of adjacent codes (MHz) | >= 0 | 69.1 | 73.0 | 42.4 | 88.9 | 33.5 |
+| startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 24.3 | 46.6 | 21.0 | 40.0 | 23.7 |
+| buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 888 | 753 | 836 | 834 | 818 |
+| power: after the one-shot, higher end code (mW) | <= 7.2 | 3.53 | | | | |
+| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.0037 | 0.00014 | 0.225 | 0.00014 | 0.225 |
+| phase_noise (stretch): Leeson ESTIMATE, mid-tune (dBc/Hz) | <= -110 | -119.1 | -119.3 | -117.6 | -119.8 | -117.5 |
+| startup_fast (stretch) (ns) | <= 150 | 24.3 | | | | |
 
-The rows of the model, the logic and the flow are judged once: the model's error is 0.070% at
+The rows of the model, the logic and the flow are judged once: the model's error is 0.076% at
 tt (limit 0.5%, section 11); the logic bench finds 0 failures in 1765 checks and the reset
-test 0 cycles with an unknown output (section 12); and the flow routes vco_ctrl with no
+test 0 cycles with an unknown output in 401 (section 12); and the flow routes vco_ctrl with no
 violation and a worst slack of 0.308 ns at slow and 0.120 ns at fast (section 12), all in
-run L.
+run U.
 
 Mismatch is simulated with the kit's fixed-seed samples. Over 8 samples at tt the start-up
-time was 23.1 to 25.2 ns, and over 4 samples at slow 44.7 to 49.1 ns; over 8 samples at fast
-and cold the varactor's oxide reached at most 1.637 V against its 1.65 V (run L).
+time was 23.4 to 24.7 ns, and over 4 samples at slow 44.5 to 48.3 ns; over 8 samples at fast
+and cold the varactor's oxide reached at most 1.640 V against its 1.65 V (run U).
 
 The project's own rows hold the design reviews' findings (doc/design_review.rst). The
-following table gives them at the five corners (run L, extracted layout). Slow and hot is the
+following table gives them at the five corners (run U, extracted layout). Slow and hot is the
 slow corner at 85 C; fast and cold is the fast corner at -40 C.
 
 | row | limit | tt | slow | fast | slow_cmin | fast_cmax | other |
 |---|---|---|---|---|---|---|---|
-| loop_gain, least of 9 points (R12, F2) | >= 2.5 | 3.37 | 3.24 | 3.04 | 3.52 | 2.88 | slow and hot: 2.756 |
-| oxide_varactor_tuned, 16 settled points (V) | <= 1.65 | 1.495 | 1.322 | 1.612 | 1.359 | 1.585 | |
-| oxide_varactor, codes 0 and 5, VTUNE 0 (V) | <= 1.65 | | | | | | fast and cold: 1.620; 8 samples: at most 1.637 |
-| oxide_switch_vgd / vgs, off B0 switch (V) | <= 1.65 | 1.418 / 1.422 | 1.269 / 1.274 | 1.522 / 1.527 | 1.275 / 1.280 | 1.522 / 1.526 | fast and cold: 1.534 / 1.538 |
-| oxide_varactor_startup (V) | <= 1.65 | 1.498 | 1.324 | 1.617 | 1.358 | 1.592 | |
-| oxide_pair_vgs / vgd (V) | <= 1.65 | 0.65 / 0.63 | 0.67 / 0.58 | 0.62 / 0.60 | 0.68 / 0.62 | 0.58 / 0.57 | |
-| startup_reenable: after 62.5 ns of EN low (ns) | <= 300 | 23.9 | 46.4 | 20.2 | 39.8 | 23.0 | |
-| startup_short_low: after 31 ns of EN low (ns) | <= 300 | 23.7 | 46.4 | 19.9 | 39.8 | 22.9 | |
-| core_loop_gain: vco_core alone on its coil | >= 2.5 | 3.38 | 3.19 | 3.17 | 3.51 | 2.88 | |
-| model_overlap: the model's least overlap (D3) (MHz) | >= 0 | 67.2 | | | | | |
+| loop_gain, least of 9 points (R12, F2) | >= 2.5 | 3.32 | 3.18 | 2.99 | 3.44 | 2.85 | slow and hot: 2.722 |
+| oxide_varactor_tuned, 16 settled points (V) | <= 1.65 | 1.498 | 1.324 | 1.615 | 1.357 | 1.592 | |
+| oxide_varactor, codes 0, 5 and 7, VTUNE 0 (V) (F3, J5) | <= 1.65 | | | | | | fast and cold: 1.626; 8 samples: at most 1.640 |
+| oxide_switch_vgd / vgs, off B0 switch (V) | <= 1.65 | 1.420 / 1.419 | 1.270 / 1.269 | 1.526 / 1.525 | 1.272 / 1.271 | 1.528 / 1.528 | fast and cold: 1.535 / 1.534 |
+| oxide_varactor_startup, boost included (V) | <= 1.65 | 1.506 | 1.332 | 1.623 | 1.364 | 1.600 | fast and cold (J5): 1.634 |
+| oxide_pair_vgs / vgd (V) | <= 1.65 | 0.66 / 0.65 | 0.69 / 0.59 | 0.63 / 0.61 | 0.70 / 0.62 | 0.60 / 0.58 | |
+| startup_reenable: after 62.5 ns of EN low (ns) | <= 300 | 23.5 | 46.1 | 20.3 | 39.6 | 22.9 | |
+| startup_short_low: after 31 ns of EN low (ns) | <= 300 | 23.4 | 46.1 | 20.2 | 39.5 | 23.6 | |
+| powerdown_ibias_on_node: highest node, EN low, IBIAS left on (J12, K11) (V) | <= 1.65 | 1.20 | 1.08 | 1.32 | 1.08 | 1.32 | |
+| core_loop_gain: vco_core alone on its coil | >= 2.5 | 3.32 | 3.13 | 3.12 | 3.43 | 2.85 | |
+| model_overlap: the model's least overlap (D3) (MHz) | >= 0 | 67.4 | | | | | |
 
 The whole circuit was run with its logic. In the system bench (benches/system.sp), vco_ctrl
 in d_cosim drives the extracted macro through kit inverters: after reset it writes code 5,
@@ -162,33 +167,36 @@ raises en_req, and the bench checks b, EN's delay after reset, the tank's freque
 code 5's range, and its settling before ready, with VTUNE at 0.81 V behind the 10 kOhm and
 10 pF section. After the wake-up, in the same transient, a switch bypasses the loop filter
 and VTUNE steps to 0 and then to 1.08 V, which measures code 5's range in the bench's own run
-(design review G8). The following table gives its figures at the five corners (run L); the
-times are from EN rising, except EN's own, which is from the reset's release.
+(design review G8). The bench runs at the analog benches' trtol of 7 (xtrtol; doc/failures.md,
+47). The following table gives its figures at the five corners (run U); the times are from EN
+rising, except EN's own, which is from the reset's release. VTUNE's headroom is the woken
+frequency's distance to the nearer end of code 5's range: it says how far VTUNE may move
+within the written code, and is not a margin of any row (design review J9).
 
 | figure | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|
 | failures, of 14 checks (row system_wakeup, limit 0) | 0 | 0 | 0 | 0 | 0 |
-| EN after the reset's release (ns) | 66.5 | 66.9 | 66.3 | 66.9 | 66.3 |
-| settled (ns) | 22.8 | 46.0 | 19.6 | 38.3 | 22.3 |
-| ready (ns) | 311.5 | 311.2 | 311.8 | 311.2 | 311.8 |
-| frequency (GHz) | 2.351 | 2.357 | 2.341 | 2.461 | 2.250 |
-| code 5's range, the bench's own run (GHz) | 2.291 to 2.399 | 2.254 to 2.367 | 2.321 to 2.397 | 2.349 to 2.475 | 2.234 to 2.303 |
-| frequency's distance inside that range (MHz) | 47.9 | 10.3 | 19.5 | 14.7 | 16.3 |
-| settled amplitude, differential peak (mV) | 600 | 522 | 571 | 588 | 528 |
+| EN after the reset's release (ns) | 66.5 | 66.8 | 66.3 | 66.8 | 66.3 |
+| settled (ns) | 22.8 | 46.1 | 19.6 | 38.5 | 22.3 |
+| ready (ns) | 311.6 | 311.2 | 311.8 | 311.2 | 311.8 |
+| frequency (GHz) | 2.341 | 2.347 | 2.328 | 2.440 | 2.246 |
+| code 5's range, the bench's own run (GHz) | 2.279 to 2.388 | 2.246 to 2.357 | 2.308 to 2.384 | 2.329 to 2.453 | 2.228 to 2.299 |
+| VTUNE's headroom within code 5 (MHz) | 46.9 | 10.1 | 20.1 | 13.2 | 17.5 |
+| settled amplitude, differential peak (mV) | 614 | 532 | 582 | 594 | 543 |
 
-The following table gives the macro's main parameters (run L, extracted layout, tt unless
+The following table gives the macro's main parameters (run U, extracted layout, tt unless
 named).
 
 | parameter | value |
 |---|---|
 | coil | octagon, 3 turns, w 13.99 um, d_in 207.66 um, d_out 300 um, TopMetal2; 3.92 nH, Q 12.0 at 2.4 GHz, 27 C (11.2 at -40 and 85 C) |
-| tank capacitance | 0.947 pF (code 0, VTUNE 1.08 V) to 1.312 pF (code 7, VTUNE 0), from the AC run of tune.sp |
-| tail current | 16 mirror units of 50 uA at code 0 and one more for each bank unit, 23 at code 7, by design; the model bench's DC run reads 0.865 mA at code 0 and 1.236 mA at code 7, and the boost leg 53.5 uA while BOOST is high |
+| tank capacitance | 0.949 pF (code 0, VTUNE 1.08 V) to 1.314 pF (code 7, VTUNE 0), from the AC run of tune.sp |
+| tail current | 16 mirror units of 50 uA at code 0 and one more for each bank unit, 23 at code 7, by design; the model bench's DC run reads 0.860 mA at code 0 and 1.230 mA at code 7, and the boost leg 53.2 uA while BOOST is high |
 | buffer | 0.80 mA per follower (model bench), gain 0.70 to 0.76 over corners and end codes (buffer bench) |
-| tank amplitude | 0.575 to 0.641 V differential peak over the 16 tuning points (tune bench) |
-| BOOST width | 72.2 ns (57.7 fast, 93.4 slow), start-up bench |
-| supply power | 3.61 mW, reference included |
-| vco_core | 111.66 um x 217.22 um = 24,255 um^2; 1202 fF of wiring, 223.0 fF of it on TP and 222.7 fF on TN, 22.6 fF between them (section 10) |
+| tank amplitude | 0.577 to 0.647 V differential peak over the 16 tuning points (tune bench) |
+| BOOST width | 72.1 ns (57.6 fast, 93.3 slow), start-up bench |
+| supply power | 3.53 mW, reference included |
+| vco_core | 111.6 um x 281.24 um as drawn, 31,410 um^2 by the sign-off (vco_core.area_um2); 1516.6 fF of wiring, 283.86 fF of it on TP and 283.86 fF on TN to the other nets, 36.03 fF between them (section 10) |
 
 ## 6. Tuning
 
@@ -196,49 +204,53 @@ named).
 
 The bank code sets the band and VTUNE tunes within it. Code 0 (B2 B1 B0 = 000) is the
 highest band, and each step of the code adds one bank unit, about 33 fF differential (run
-L's model fit at tt, section 11), which moves the range 27 to 48 MHz lower (run L, following
+U's model fit at tt, section 11), which moves the range 26 to 48 MHz lower (run U, following
 table). The frequency rises with VTUNE, because the varactors' inversion channel empties as
 their gate rises towards the tank's common mode at VDD.
 
 The following table gives each code's range at the five corners, as the frequency at VTUNE 0
-and at 1.08 V in GHz, with the mean tuning gain over the range in MHz/V (run L, tune bench,
+and at 1.08 V in GHz, with the mean tuning gain over the range in MHz/V (run U, tune bench,
 extracted layout; each point settled with the kit inverters on EN and B and the 10 kOhm and
 10 pF section on VTUNE).
 
 | code | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|
-| 0 | 2.466 to 2.600 (124) | 2.442 to 2.584 (132) | 2.487 to 2.581 (87) | 2.512 to 2.666 (143) | 2.421 to 2.509 (82) |
-| 1 | 2.428 to 2.555 (118) | 2.401 to 2.536 (125) | 2.450 to 2.540 (83) | 2.477 to 2.624 (137) | 2.380 to 2.463 (78) |
-| 2 | 2.390 to 2.511 (112) | 2.361 to 2.490 (119) | 2.415 to 2.500 (79) | 2.442 to 2.583 (130) | 2.339 to 2.419 (74) |
-| 3 | 2.355 to 2.470 (107) | 2.324 to 2.447 (113) | 2.381 to 2.463 (76) | 2.410 to 2.545 (125) | 2.302 to 2.377 (70) |
-| 4 | 2.322 to 2.432 (102) | 2.290 to 2.407 (108) | 2.350 to 2.428 (72) | 2.380 to 2.510 (120) | 2.267 to 2.339 (67) |
-| 5 | 2.291 to 2.396 (98) | 2.257 to 2.369 (104) | 2.320 to 2.395 (69) | 2.352 to 2.476 (115) | 2.234 to 2.302 (64) |
-| 6 | 2.260 to 2.361 (93) | 2.225 to 2.332 (99) | 2.291 to 2.362 (67) | 2.323 to 2.443 (111) | 2.201 to 2.267 (61) |
-| 7 | 2.231 to 2.328 (90) | 2.195 to 2.298 (96) | 2.263 to 2.332 (64) | 2.296 to 2.412 (107) | 2.170 to 2.234 (58) |
+| 0 | 2.461 to 2.596 (125) | 2.440 to 2.583 (132) | 2.478 to 2.572 (87) | 2.498 to 2.651 (142) | 2.423 to 2.512 (83) |
+| 1 | 2.423 to 2.552 (119) | 2.400 to 2.535 (125) | 2.443 to 2.533 (83) | 2.464 to 2.610 (135) | 2.382 to 2.467 (78) |
+| 2 | 2.386 to 2.508 (113) | 2.360 to 2.489 (119) | 2.408 to 2.493 (79) | 2.430 to 2.570 (129) | 2.342 to 2.422 (74) |
+| 3 | 2.352 to 2.468 (108) | 2.324 to 2.446 (113) | 2.375 to 2.457 (76) | 2.398 to 2.532 (124) | 2.305 to 2.381 (71) |
+| 4 | 2.319 to 2.430 (103) | 2.289 to 2.406 (108) | 2.344 to 2.422 (73) | 2.369 to 2.497 (119) | 2.270 to 2.343 (67) |
+| 5 | 2.289 to 2.395 (98) | 2.257 to 2.369 (103) | 2.315 to 2.390 (70) | 2.341 to 2.464 (115) | 2.237 to 2.307 (64) |
+| 6 | 2.258 to 2.360 (94) | 2.225 to 2.332 (99) | 2.286 to 2.358 (67) | 2.313 to 2.432 (110) | 2.205 to 2.271 (61) |
+| 7 | 2.230 to 2.327 (90) | 2.196 to 2.298 (95) | 2.259 to 2.328 (64) | 2.287 to 2.402 (106) | 2.175 to 2.238 (59) |
 
-In run L adjacent codes overlap by at least 32.7 MHz (fast_cmax, codes 6 and 7), and the band
-of 2.35 to 2.45 GHz is covered with 53.5 MHz to spare at the low end and 59.3 MHz at the
-high end: the lowest frequency at slow_cmin is 2.296 GHz and the highest at fast_cmax 2.509 GHz.
+In run U adjacent codes overlap by at least 33.5 MHz (fast_cmax, codes 6 and 7), and the band
+of 2.35 to 2.45 GHz is covered with 63.0 MHz to spare at the low end and 62.4 MHz at the
+high end: the lowest frequency at slow_cmin is 2.287 GHz and the highest at fast_cmax 2.512
+GHz. The benches read the frequency about 0.46% low (section 5), so the true lowest frequency
+at slow_cmin lies about 10 MHz higher, inside that margin (doc/failures.md, 48).
 
 ![Each bank code's range over VTUNE 0 to 1.08 V at the five corners](img/tuning.png)
 
-*Tuning ranges per bank code at the five corners against the 2.35 to 2.45 GHz band: run L's
-tune bench, extracted layout, drawn by `doc/plots.py` from run L's folder.*
+*Tuning ranges per bank code at the five corners against the 2.35 to 2.45 GHz band: run U's
+tune bench, extracted layout, drawn by `doc/plots.py` from run U's folder.*
 
 The tune bench settles the transistors at the two ends of VTUNE only. The shape of each curve
 between them comes from the model (section 11), whose varactor term is fitted to the
 transistors at five VTUNE points on codes 3 and 4. At tt the local gain is 7 MHz/V or less
-below VTUNE 0.27 V, where the varactors' channels are full, and peaks at 226 to 309 MHz/V
-between VTUNE 0.72 and 0.9 V (the model with run L's tt fit, `make tuning-curves`). The
+below VTUNE 0.27 V, where the varactors' channels are full, and peaks at 224 to 305 MHz/V
+between VTUNE 0.72 and 0.9 V (the model with run U's tt fit, the `make tuning-curves` script on
+run U's model bench at tt). The
 window follows VDD, so at the fast corner (1.32 V) it sits about 0.12 V higher, and at the
 slow corner (1.08 V) about 0.12 V lower. A synthesiser should therefore choose the code that
 puts VTUNE between about 0.5 and 1.0 V at lock.
 
 ![Frequency against VTUNE at tt, every code](img/tuning_curves.png)
 
-*Frequency against VTUNE at tt for the eight codes. The lines are the model with run L's tt
-fit, 13 points a code (`make tuning-curves` on run L's model bench at tt); the circles are
-run L's tune bench on the extracted layout at VTUNE 0 and 1.08 V. Drawn by `doc/plots.py`.*
+*Frequency against VTUNE at tt for the eight codes. The lines are the model with run U's tt
+fit, 13 points a code (benches/model/curves.py, `make tuning-curves`' script, on run U's model
+bench folder at tt); the circles are run U's tune bench on the extracted layout at VTUNE 0 and
+1.08 V. Drawn by `doc/plots.py`.*
 
 ### 6.2 Supply pushing
 
@@ -247,7 +259,7 @@ through the coil's centre tap: its window is set by VDD - VTUNE. The following f
 from the tune bench at tt at 1.08, 1.2 and 1.32 V, as the slope between the two outer
 supplies. They are `make pushing`'s run on commit 1b6857d, on the first drawn core (pair 240
 um, bank 9 + 3 fine units), whose circuits are gone; the varactor is the same, but the table
-was not rerun on the core as now drawn.
+was not rerun on the plain core of run U.
 
 | bank code | pushing at VTUNE 0 (MHz/V) | pushing at VTUNE 1.08 V (MHz/V) |
 |---|---|---|
@@ -268,8 +280,8 @@ quiet regulator, and a loop bandwidth that tracks what the regulator leaves.
 
 The benches drive VTUNE through 10 kOhm in series and 10 pF to VSS at the pin, and that is the
 recommended last section of the loop filter. The varactors couple the tank's common mode into
-the pin: behind this section the ripple on VTUNE stays at or under 2.9 mVpp at every corner
-(run L, tune bench, extracted layout), and a bare high-impedance node would carry more. The
+the pin: behind this section the ripple on VTUNE stays at or under 2.8 mVpp at every corner
+(run U, tune bench, extracted layout), and a bare high-impedance node would carry more. The
 pin draws no DC current.
 
 The rest of the filter is the integrator's. As an example, not simulated here, a charge pump
@@ -277,102 +289,129 @@ of 100 uA with the classic second-order filter (R in series with C1, C2 in shunt
 200 kHz loop with 60 degrees of phase margin at N = 75 (2.4 GHz from 32 MHz) and a mid-band
 Kvco of 100 MHz/V, with R = 10 kOhm, C1 = 290 pF and C2 = 23 pF. The 10 kOhm and 10 pF section
 adds a pole at 1.6 MHz, which costs 7 degrees at 200 kHz. The gain at lock is the local one:
-the mean gain over a code's range spans 58 to 143 MHz/V over codes and corners (run L), and
-the local gain at tt runs from 7 MHz/V or less at the bottom of VTUNE to 226 to 309 MHz/V
-near 0.8 V (the model with run L's fit, section 6.1). A loop sized for 100 MHz/V therefore
+the mean gain over a code's range spans 59 to 142 MHz/V over codes and corners (run U), and
+the local gain at tt runs from 7 MHz/V or less at the bottom of VTUNE to 224 to 305 MHz/V
+near 0.8 V (the model with run U's fit, section 6.1). A loop sized for 100 MHz/V therefore
 moves its bandwidth with VTUNE at lock; choosing the code that puts VTUNE between 0.5 and 1.0
 V, and scaling the charge-pump current with the code, keep it nearer constant.
 
 ## 7. Start-up and power-down
 
 The macro starts from power-down when EN rises, with IBIAS already settled. The one-shot
-raises BOOST for a fixed time, which bypasses the tail's bias filter (1.33 us, run L's model
+raises BOOST for a fixed time, which bypasses the tail's bias filter (1.32 us, run U's model
 fit at tt) and adds one tail unit; the bias node charges within the pulse, and the tank grows
 from its noise and a 1 mV seed in a few nanoseconds. The benches' seed is a 20 ps charge kick
 across the tank that ends at EN's 50% point, sized in the same deck to leave 1 mV there, so
 that no DC current flows in the coil (design review G4). The start-up time is the time from
 EN rising to the differential envelope staying within +-10% of its final value, the worse of
-code 0 at VTUNE 1.08 V and code 7 at VTUNE 0. The final value comes from a separate run
-enabled from its operating point with NBIAS held at its settled level through 3 kOhm
-(RHOLD), as the mean envelope of its last 40 ns of 80; the bench fails if the two halves of
-those 40 ns differ by more than 1% (design review G2).
+code 0 at VTUNE 1.08 V and code 7 at VTUNE 0.
 
-The following table gives the start-up figures at the five corners (run L, start-up and
+The final value comes from a separate run of 60 ns, enabled from its operating point with
+NBIAS held at its settled level through 3 kOhm (RHOLD) and kick-started: its seed is a charge
+that puts the tank at the amplitude the start-up run reached at its end, so that the run
+starts settled. The final value is the mean envelope of its last 40 ns; the bench fails if the
+two halves of those 40 ns differ by more than 1% (design review G2).
+
+The following table gives the start-up figures at the five corners (run U, start-up and
 re-enable benches, extracted layout). Where two figures share a cell they are code 0 / code
-7. The bias error is the filtered gate's distance, as BOOST falls, from the held NBIAS of the
-final-value run (design review R3). The steps at BOOST's fall are the envelope's and the
-frequency's change across it (design review G5).
+7. The bias error is the filtered gate's distance from the held NBIAS of the final-value run,
+as its mean over BOOST's fall +5 to +15 ns, once the bypass has opened and its switch's kick
+has come through (design review R3, J7). The steps at BOOST's fall are the envelope's and the
+frequency's change across it, the 10 ns before the fall against 10 to 20 ns after it (design
+review G5). The drift after BOOST is the envelope over the run's last 20 ns against its mean
+over BOOST's fall +10 to +20 ns, past the growth and the step (design review J10).
 
 | figure | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|
-| start-up, worse end code (ns) | 24.7 | 46.8 | 20.9 | 40.3 | 23.6 |
-| start-up after 62.5 ns of EN low (ns) | 23.9 | 46.4 | 20.2 | 39.8 | 23.0 |
-| start-up after 31 ns of EN low (ns) | 23.7 | 46.4 | 19.9 | 39.8 | 22.9 |
-| final value, differential peak (mV) | 609 / 589 | 546 / 480 | 565 / 584 | 587 / 550 | 543 / 535 |
-| final value's own drift, worse code (%) | -0.010 | -0.009 | -0.020 | -0.018 | -0.016 |
-| overshoot during BOOST, worse code (%) | +3.9 | +6.3 | +4.0 | +5.1 | +4.1 |
-| envelope over the run's last 20 ns of 300 against the final, worse code (%) | -1.6 | -2.1 | -2.0 | -2.3 | -2.2 |
-| seed at EN's 50% point (mV) | 0.993 / 0.994 | 0.987 / 0.984 | 0.999 / 0.996 | 0.983 / 0.985 | 0.999 / 0.996 |
-| coil current at EN's 50% point (uA) | 4.1 / 2.2 | 3.6 / 3.5 | 1.7 / 3.4 | 3.9 / 3.3 | 2.1 / 3.7 |
-| BOOST width (ns) | 72.2 | 93.4 | 57.7 | 64.2 | 84.8 |
-| bias error at BOOST fall (mV) | -0.5 / -1.2 | -0.8 / +0.0 | -0.4 / +0.1 | +0.9 / -0.4 | -0.2 / +0.2 |
-| amplitude step at BOOST's fall (%) | -5.1 / -5.0 | -8.1 / -6.5 | -5.9 / -5.4 | -7.0 / -5.8 | -5.9 / -5.6 |
-| frequency step at BOOST's fall (MHz) | +3.5 / +1.5 | -1.1 / -1.6 | +5.8 / +3.9 | -0.5 / -1.2 | +4.3 / +2.4 |
+| start-up, worse end code (ns) | 24.3 | 46.6 | 21.0 | 40.0 | 23.7 |
+| start-up after 62.5 ns of EN low (ns) | 23.5 | 46.1 | 20.3 | 39.6 | 22.9 |
+| start-up after 31 ns of EN low (ns) | 23.4 | 46.1 | 20.2 | 39.5 | 23.6 |
+| final value, differential peak (mV) | 621 / 604 | 555 / 495 | 576 / 595 | 588 / 561 | 558 / 551 |
+| final value's own drift between the halves of its last 40 ns, worse code (%) | -0.048 | -0.086 | -0.030 | -0.052 | -0.043 |
+| overshoot during BOOST, worse code (%) | +3.9 | +6.5 | +3.9 | +5.6 | +4.0 |
+| envelope over the run's last 20 ns of 300 against the final, worse code (%) | -1.2 | -1.7 | -1.5 | -1.9 | -1.7 |
+| drift after BOOST, worse code (%) | +0.28 | +0.34 | +0.39 | +0.69 | +0.13 |
+| seed at EN's 50% point (mV) | 0.993 / 0.992 | 0.989 / 0.982 | 0.997 / 0.995 | 0.984 / 0.984 | 0.998 / 0.995 |
+| coil current at EN's 50% point (uA) | 3.6 / 2.5 | 3.3 / 3.8 | 2.6 / 3.2 | 3.9 / 3.2 | 2.7 / 3.3 |
+| BOOST width (ns) | 72.1 | 93.3 | 57.6 | 64.2 | 84.7 |
+| bias error after BOOST's fall (mV) | -2.0 / -2.1 | -1.8 / -1.7 | -3.6 / -3.6 | -2.3 / -2.3 | -3.2 / -3.2 |
+| amplitude step at BOOST's fall (%) | -4.8 / -4.5 | -7.8 / -6.0 | -5.4 / -4.8 | -7.0 / -5.4 | -5.4 / -5.0 |
+| frequency step at BOOST's fall (MHz) | +2.1 / +0.4 | -1.2 / -1.5 | +4.0 / +2.9 | -0.7 / -1.1 | +3.2 / +1.3 |
 
-The envelope settles during BOOST and then steps down by 5.0 to 8.1% as BOOST falls and the
+The envelope settles during BOOST and then steps down by 4.5 to 7.8% as BOOST falls and the
 boost leg turns off; it stays inside the +-10% band, which the start-up time requires for the
-rest of the window. The amplitude-regulation loop of the specification's later work would
-remove most of this step.
+rest of the window. The bias node then sits 1.7 to 3.6 mV below its held level and recovers
+through the 1.32 us filter, so the envelope creeps up by 0.13 to 0.69% over the rest of the
+window. The amplitude-regulation loop of the specification's later work would remove most of
+the step.
 
-Over 8 fixed-seed mismatch samples at tt the start-up time was 23.1 to 25.2 ns, and over 4
-samples at slow 44.7 to 49.1 ns (run L). The controller raises ready 312.5 ns after EN, so
-its margin over the slowest of these is 263 ns.
+Over 8 fixed-seed mismatch samples at tt the start-up time was 23.4 to 24.7 ns, and over 4
+samples at slow 44.5 to 48.3 ns (run U). The controller raises ready 312.5 ns after EN, so
+its margin over the slowest of these is 264 ns.
 
 ![Start-up at tt, code 7, VTUNE 0](img/startup.png)
 
 *Start-up from power-down at tt, code 7, VTUNE 0: the tank's differential voltage, its
-envelope, EN and BOOST. Run L's start-up bench, extracted layout, drawn by `doc/plots.py`.*
+envelope, EN and BOOST. Run U's start-up bench, extracted layout, drawn by `doc/plots.py` from
+run U's folder.*
 
-With EN low the supply current is at most 0.212 uA, at the fast corner (85 C, 1.32 V); at tt
-it is 3.5 nA (run L, powerdown bench, extracted layout, IBIAS off, code 7, VTUNE 1.08 V). The
-bench's copy of the macro built from the blocks' schematics, 0.224 uA at the fast corner,
-splits it: the buffer's sinks carry 91 nA, the pair 69 nA, the tail 28 nA, the one-shot 24 nA
-and the bank 13 nA.
+With EN low the supply current is at most 0.225 uA, at the fast corner (85 C, 1.32 V); at tt
+it is 3.7 nA (run U, powerdown bench, extracted layout, IBIAS off, code 7, VTUNE 1.08 V). The
+bench's copy of the macro built from the blocks' schematics, 0.237 uA at the fast corner,
+splits it: the buffer's sinks carry 91 nA, the pair 69 nA, the tail 28 nA, the bank 26 nA and
+the one-shot 24 nA.
 
 The reference current must be off while EN is low: the receiver's bias generator sleeps with
 the VCO, and the power-down figures above are taken with IBIAS at 0 A. It may wake ahead of
-EN, so that IBIAS has settled when EN rises (section 3.1). While IBIAS flows with EN low, the
-macro sinks it to VSS through a 2 um switch that EN low holds on: the IBIAS pin sits at
-16.7 mV at tt and 16.8 mV at the fast corner, the VDD pin draws 0.2126 uA at the fast corner
-(0.2125 uA with IBIAS off), and no node of the macro rises above VDD, 1.32 V at the fast
-corner against the kit's 1.65 V oxide limit (powerdown bench, case 2 with IBIAS at 50 uA,
-extracted layout, signoff sim at tt and fast on commit dd6af36; row powerdown_ibias_on_node).
-The 50 uA then runs from the supply through the generator, 25 times the 2 uA power-down
-limit, so a reference left on breaks the power-down row, not the macro.
+EN, so that IBIAS has settled when EN rises (section 3.1). If IBIAS flows with EN low, the
+macro sinks it to VSS through a 2 um switch that EN low holds on. The powerdown bench's second
+case leaves it on at 50 uA (run U, extracted layout): the IBIAS pin sits at 16.7 mV at tt,
+16.8 mV at the fast corners and 20.1 mV at the slow ones; the VDD pin draws 0.2254 uA at the
+fast corner (0.2253 uA with IBIAS off); and the highest node of the macro is VDD itself at
+every corner, 1.32 V at the fast corners against the kit's 1.65 V oxide limit (row
+powerdown_ibias_on_node). The 50 uA then runs from the supply through the generator, 25 times
+the 2 uA power-down limit, so a reference left on breaks the power-down budget, not the macro.
 
-Enabled, the supply power after the one-shot is 3.15 mW at code 0 and 3.61 mW at code 7 at tt,
-reference current included (run L, power bench, extracted layout).
+Enabled, the supply power after the one-shot is 3.07 mW at code 0 and 3.53 mW at code 7 at tt,
+reference current included (run U, power bench, extracted layout, NBIAS held at its settled
+level as in the final-value run; design review J8).
 
 ## 8. Phase noise
 
 The phase noise at 1 MHz offset is a Leeson estimate, not a phase-noise simulation. The
-noise bench runs .noise across the enabled tank at its resonance, mid-tune (code 4, VTUNE
-0.54 V), with the devices at their operating point. benches/measure/leeson.py takes the noise
-factor F as the whole noise over that of the tank's resistors, and puts F, the tank's Q, its
-parallel resistance and the settled amplitude into Leeson's formula. The following table
-gives the estimate at the five corners (run L, noise bench, extracted layout).
+noise bench (benches/noise.sp) works at mid-tune (code 4, VTUNE 0.54 V) in three steps:
+- an AC run across the enabled tank, at its operating point, gives its admittance; two
+  replicas of the pair at the macro's bias, driven differentially and in common mode, give
+  the pair's negative conductance alone, which is taken out. What is left is the tank's loss
+  with the pair's own loading kept in it: its parallel resistance Rp and its Q;
+- a settled transient, NBIAS held through 3 kOhm, gives the oscillating frequency f0 and the
+  amplitude, and Rp and Q are read at f0 (design review J11);
+- .noise at f0 gives each device's contribution to the tank's differential noise.
+
+benches/measure/leeson.py sorts each contribution by the device's role in the netlist: the
+tank (the coil, the MIMs, the varactors, the bank's switches and bias resistors), the pair,
+the tail, and the others (the bit inverters, the one-shot, the buffer, the bench). The noise
+factor F is one plus the pair's, the tail's and the others' noise over the tank's, and F, Q,
+Rp, f0 and the amplitude go into Leeson's formula. The following table gives the estimate at
+the five corners (run U, noise bench, extracted layout).
 
 | figure | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|
-| phase noise at 1 MHz, ESTIMATE (dBc/Hz) | -118.9 | -118.2 | -117.7 | -118.6 | -117.6 |
-| noise factor F | 4.03 | 4.28 | 3.72 | 4.55 | 3.53 |
-| tank Q | 11.3 | 10.3 | 10.7 | 10.8 | 10.3 |
-| tank parallel resistance (ohm) | 645 | 585 | 624 | 635 | 577 |
-| amplitude, differential peak (V) | 0.595 | 0.519 | 0.572 | 0.587 | 0.532 |
+| phase noise at 1 MHz, ESTIMATE (dBc/Hz) | -119.1 | -119.3 | -117.6 | -119.8 | -117.5 |
+| noise factor F | 3.13 | 2.94 | 3.05 | 3.00 | 2.94 |
+| of F: the pair / the others | 2.12 / 0.005 | 1.94 / 0.004 | 2.04 / 0.005 | 2.00 / 0.004 | 1.94 / 0.004 |
+| of F: the tail | 6e-9 | 5e-9 | 6e-9 | 5e-9 | 6e-9 |
+| tank Q, enabled | 9.08 | 9.13 | 8.14 | 9.43 | 7.99 |
+| tank parallel resistance, enabled (ohm) | 520 | 518 | 473 | 554 | 449 |
+| oscillating frequency (GHz) | 2.329 | 2.329 | 2.345 | 2.414 | 2.271 |
+| amplitude, differential peak (V) | 0.601 | 0.520 | 0.580 | 0.578 | 0.545 |
 
-The estimate is taken at the operating point, with no flicker corner and none of the noise
-that the pair's switching moves between frequencies, so a real oscillator will be worse near
-the carrier; against the stretch row's -110 dBc/Hz it leaves 7.6 dB for that (run L).
+The tail's share is nil because linear .noise cannot see the tail's noise reach the tank: at
+the operating point the tail's current noise is common mode at TP and TN, and only the pair's
+switching, which .noise does not model, mixes the tail's noise near 2 f0 into the sidebands.
+The estimate also has no flicker corner and none of the other noise that the switching moves
+between frequencies, so a real oscillator will be worse, most of all near the carrier; against
+the stretch row's -110 dBc/Hz it leaves 7.5 dB for that (run U).
 
 ## 9. Coil
 
@@ -381,7 +420,7 @@ sizer (sizer/, doc/sizer.md) for the highest Q at 2.4 GHz with 4.0 nH differenti
 outer diameter of at most 300 um. The sizer uses the modified Wheeler formula with Mohan's
 coefficients for L, and the pi-model with Yue's substrate terms for Q, and searches by a
 mesh-adaptive direct search, then SLSQP, then the kit's grid. Its result is in the following
-table (`make coil`, commit 0553f49; run L's build printed the same coil).
+table (`make coil`, commit 0553f49; run U's build printed the same coil).
 
 | item | value |
 |---|---|
@@ -392,7 +431,7 @@ table (`make coil`, commit 0553f49; run L's build printed the same coil).
 | self-resonance | about 21 GHz |
 
 The specification's acceptance cases hold, each checked by the project's tests
-(tests/test_sizer_*.py, run by CI; all passed in run L):
+(tests/test_sizer_*.py, run by CI; all passed in run U):
 
 | case | result | limit |
 |---|---|---|
@@ -428,40 +467,68 @@ The least margins are 19.3 MHz at the low end (-3%, slow_cmin) and 21.1 MHz at t
 (tune bench, the same copy with L1 and L2 at 0.94, commit 6a85fa8). A field-solver check of
 this coil is later work.
 
+These five points come from `make crossings` on commit 6a85fa8, whose layout is that of commit
+7cecfb8, before the plain core and its trim to 5 + 2 fine units; they were not rerun on run
+U's layout. With the nominal coil, run U reads the lowest frequency at slow_cmin 2.287 GHz and
+the highest at fast_cmax 2.512 GHz, where run L read 2.296 and 2.509 GHz on that earlier
+layout. Run K, `make crossings` on run U's layout, replaces them when it is recorded.
+
 ## 10. Layout
 
-vco_core is drawn by layout/vco_core.py with the kit's PCells and measures 111.66 um x
-217.22 um, 24,255 um^2 (vco_core.area_um2, run L). From the bottom it holds the VDD bus, the
-tail mirror, interdigitated, with its control, the pair, and the bank with the varactors,
-which sits directly under the coil's TopMetal2 exits at the top edge. The layout is drawn for
-the tank's wiring loss (design review G1; doc/design.md, 4):
-- the bank has a TopMetal2 rail on each side over its TopMetal1 spine, a TopMetal2 sheet over
-  each row of MIMs and TopVia2 on every MIM plate; each bit's units are centred on the TP/TN
-  axis;
-- the pair is common-centroid with dummies, 48 units of two 6 um fingers a device, turned so
-  that its TP and TN buses run along the rail below the bank; each bus is a plate of Metal2
-  to TopMetal2 with full via arrays over the drain vias and gate pads of its side;
+vco_core is drawn by hand in layout/ (one short script a group: kit.py, pair.py, bank.py,
+tail.py and vco_core.py) with the kit's PCells: literal coordinates, each with its reason, and
+no placer, router or generator (design review J4). It measures 111.6 um x 281.24 um as drawn,
+31,410 um^2 by the sign-off (vco_core.area_um2, run U). From the bottom it holds the
+substrate-tie ring, the VDD bus on Metal5, the tail, the pair, and the bank with the
+varactors, which sits directly under the coil's TopMetal2 exits at the top edge. Every group
+is centred on the TP/TN axis, and the matched groups are drawn plain, one half and its mirror
+image (doc/design.md, 4.1):
+- the bank is TN's half drawn once and placed again as its mirror image for TP, via cuts
+  included (design review J3). Each half has its own three B-bar inverters driving its own
+  bias resistors (ip/vco_bank.spice), its own B and BN lines in the channel and its own pin
+  drops; B, VTUNE and VDD join across the axis. The seven switches sit on the axis, each
+  20 um in 5 fingers (ng=5), a cell that is its own image under a half turn. The fixed MIM is
+  5 units and 2 fine units. Row 7 holds bottom plates only, left for the band group (step 6);
+- the pair is 96 fingers of 3 um a device on one diffusion, in two-finger units laid
+  ABBABAAB twelve times with a dummy at each end, so that it is its own image under a half
+  turn. The 3 um fingers give each gate a quarter of a 6 um finger's resistance (design review
+  J2). Its TP and TN plates, Metal2 to TopMetal2 with full via arrays, run its whole length
+  beside the diffusion, and the TAIL bus on Metal3, 2.9 um wide, covers the diffusion between
+  them;
+- the tail is drawn by hand as one half of its mirror row and its image about the diode
+  column, with its logic in two rows at the bottom right. A ROOM of 48 um x 11.6 um above the
+  TAIL bus is left for the amplitude-regulation loop's leg and the band's tail units;
 - a Metal4 and Metal5 VTUNE bar joins the two varactors' gates across the axis, and two
   Metal5 VSS bars cross it at the bank's dummy rows.
 
-KLayout's DRC finds zero errors and netgen's LVS matches the schematic, 109 devices and 12
-ports (signoff/vco_core.toml, SIGNOFF PASS in run L). Magic's capacitance-only extraction
-puts 1202 fF of wiring in the core (vco_core.wiring_fF, run L). Summed from run L's extracted
-netlist, 223.0 fF of it is on TP and 222.7 fF on TN, 22.6 fF of that between them; the
-plates and rails carry most of it (doc/failures.md, 33).
+The mirror check, `make mirror` (layout/mirror.py, in `make test`), XORs the core with its
+image about the axis on every layer, and the pair and each switch with their own half turn:
+in run U's build it found 0 differences but its named exceptions (the tail and the pins below
+it, which are single-ended; the pair's TAIL exit; the PCells' pin annotations; a 5 nm step of
+the grid in the PCells' contact rows).
+
+KLayout's DRC finds zero errors and netgen's LVS matches the schematic, 111 devices and 12
+ports (signoff/vco_core.toml, SIGNOFF PASS in run U). Magic's capacitance-only extraction
+puts 1516.6 fF of wiring in the core (vco_core.wiring_fF, run U). Summed from the extracted
+netlist of the same layout (`make extract`), 283.86 fF of it is on TP and 283.86 fF on TN, to
+the other nets, and 36.03 fF between them; the two sides' equal figures follow from the
+mirrored halves (run L's core: 223.0 fF and 222.7 fF). The 3 um fingers' wider plates add
+about 45 fF differential over run L's core, which the trim to 5 + 2 fine units puts back
+(doc/design.md, 1.2).
 
 ![vco_core as drawn](img/layout.png)
 
-*vco_core as drawn by `make layout` at commit a7e6ae2, whose layout is that of commit ae5e9d7
-and of run L, plotted by `$PYTHON_EXE doc/layout_png.py`: the pair, the bank, the varactors
-and the tail are boxed and named.*
+*vco_core as drawn, the layout of run U, plotted by `$PYTHON_EXE doc/layout_png.py` at commit
+ff6c9bc: the pair, the bank, the varactors and the tail are boxed and named, and the two
+places left empty, the bank's row 7 for the band group and the tail's ROOM for the regulated
+leg and the band units, are marked.*
 
 The coil (about 300 um across), the one-shot, the buffer and the varactors' n-well junctions
 are placed beside the core in the macro and are not drawn here; ip/rufwakevco.spice carries
 estimated wire loads for their joins to the core (section 14). The macro's benches simulate
-the extracted core with equal fingers merged (layout/merge.py; 305 fingers into 64 devices in
-run L). On the first drawn core the merged netlist matched the unmerged extraction's TP
-capacitance to seven digits (doc/failures.md, 23).
+the extracted core with equal fingers merged (layout/merge.py; 414 fingers into 70 devices in
+run U's build). On the first drawn core the merged netlist matched the unmerged extraction's
+TP capacitance to seven digits (doc/failures.md, 23).
 
 ## 11. Behavioural model
 
@@ -495,43 +562,49 @@ frequency (a describing-function run, two passes) to get the capacitance and los
 points. A least-squares fit then gives the capacitance and loss terms. The model's default
 parameters are this fit at tt, so that an integrator's simulation and the logic bench run the
 typical macro. `make model-record` wrote them to model/fit_tt.txt on the work tree of commit
-3dc58d4, whose circuits are run L's, and tests/test_model_record.py holds the .va defaults
-equal to that file (passed in run L); run L's model bench at tt gave the same 36 values. The
-largest error of the capacitance fit at tt is 0.116% (run L).
+6b6ffcb, the plain core with 5 fixed and 3 fine MIM units, and tests/test_model_record.py holds
+the .va defaults equal to that file (passed in run U). The final trim took one fine unit out
+after that record, so the defaults are not run U's fit: run U's model bench at tt fits the
+fixed capacitance cfix 928.3 fF against the defaults' 937.5 fF (-1.0%). By 1/sqrt(C), the
+extra 9.2 fF puts the defaults' frequencies 0.35 to 0.45%, some 8 to 11 MHz, below run U's
+fit, the most at code 0 (not simulated with the defaults on this layout); of the other 35
+values, the loss terms gvar, gb0 and gfix differ by 4.0%, 1.9% and 1.5%, and the rest by 0.6%
+or less. A `make model-record` on run U's layout would bring them level. The largest error
+of the capacitance fit at tt is 0.143% (run U).
 
 ### 11.2 The model against the transistors
 
 The following table sets the model beside the extracted transistors at tt, VTUNE 0.54 V, on
-codes 3 and 4, where the specification's model row is judged (run L, model bench; both
+codes 3 and 4, where the specification's model row is judged (run U, model bench; both
 columns simulated in the same run, the transistors with the tune bench's drivers, kick and
 measurement).
 
 | figure | code 3 | code 4 |
 |---|---|---|
-| frequency, model (GHz) | 2.36462 | 2.33110 |
-| frequency, extracted transistors (GHz) | 2.36621 | 2.33274 |
-| 1/(2 pi sqrt(L C_eff)) (GHz) | 2.37525 | 2.34179 |
-| effective tank capacitance (fF) | 1144.0 | 1176.9 |
-| pull of the coil's series R | -0.300% | -0.308% |
-| pull of the harmonics | -0.148% | -0.149% |
-| differential amplitude, model / transistors (V) | 0.5923 / 0.5925 | 0.5966 / 0.5963 |
-| model error (limit 0.5%) | 0.067% | 0.070% |
+| frequency, model (GHz) | 2.36144 | 2.32819 |
+| frequency, extracted transistors (GHz) | 2.36306 | 2.32995 |
+| 1/(2 pi sqrt(L C_eff)) (GHz) | 2.37202 | 2.33890 |
+| effective tank capacitance (fF) | 1147.1 | 1179.8 |
+| pull of the coil's series R | -0.300% | -0.309% |
+| pull of the harmonics | -0.146% | -0.149% |
+| differential amplitude, model / transistors (V) | 0.6060 / 0.6082 | 0.6108 / 0.6123 |
+| model error (limit 0.5%) | 0.068% | 0.076% |
 
 The model's range at each code is given in the following table beside the tune bench's, both
-at tt (run L: model bench, model; tune bench, extracted layout). The model's least overlap of
-adjacent codes is 67.2 MHz, at codes 6 and 7, and its start-up time is 25.7 ns against the
-start-up bench's 24.7 ns.
+at tt (run U: model bench, model with run U's fit; tune bench, extracted layout). The model's
+least overlap of adjacent codes is 67.4 MHz, at codes 6 and 7, and its start-up time is 25.5
+ns against the start-up bench's 24.3 ns.
 
 | code | model (GHz) | extracted transistors (GHz) |
 |---|---|---|
-| 0 | 2.465 to 2.597 | 2.466 to 2.600 |
-| 1 | 2.427 to 2.553 | 2.428 to 2.555 |
-| 2 | 2.389 to 2.509 | 2.390 to 2.511 |
-| 3 | 2.355 to 2.469 | 2.355 to 2.470 |
-| 4 | 2.322 to 2.431 | 2.322 to 2.432 |
-| 5 | 2.290 to 2.395 | 2.291 to 2.396 |
-| 6 | 2.258 to 2.359 | 2.260 to 2.361 |
-| 7 | 2.229 to 2.325 | 2.231 to 2.328 |
+| 0 | 2.460 to 2.591 | 2.461 to 2.596 |
+| 1 | 2.422 to 2.548 | 2.423 to 2.552 |
+| 2 | 2.385 to 2.505 | 2.386 to 2.508 |
+| 3 | 2.351 to 2.466 | 2.352 to 2.468 |
+| 4 | 2.318 to 2.428 | 2.319 to 2.430 |
+| 5 | 2.287 to 2.392 | 2.289 to 2.395 |
+| 6 | 2.256 to 2.356 | 2.258 to 2.360 |
+| 7 | 2.227 to 2.323 | 2.230 to 2.327 |
 
 The model's curves between the ends are in section 6.1.
 
@@ -539,9 +612,9 @@ The model's curves between the ends are in section 6.1.
 
 Compile the model with `openvaf model/rufwakevco.va`, load it in ngspice with `pre_osdi
 rufwakevco.osdi` in the control section, and instantiate it as `N1 VDD VSS EN B2 B1 B0 VTUNE
-IBIAS OUTP OUTN vco` with `.model vco rufwakevco`. The default parameters are the tt fit;
-another corner's parameters are in that corner's model_params.txt when the model bench runs
-there.
+IBIAS OUTP OUTN vco` with `.model vco rufwakevco`. The default parameters are the tt fit
+recorded on commit 6b6ffcb (section 11.1); run U's tt fit, and any corner's, is in the model
+bench's model_params.txt at that corner.
 
 The model has no noise, no oxide stress and no mismatch. It is fitted at one supply, so its
 pushing comes only from the varactor's window, which follows VDD. Its EN seed is a charge of
@@ -555,7 +628,7 @@ Liberty of the kit's standard cells as the flow's two corners, and a 5% derate o
 nets. The inputs are budgeted as coming from the receiver's registers on the same clock, and
 the outputs as driving the macro's inverters. After routing the script times the design at
 each corner alone, with the flow's parasitics. The following table gives its figures (run
-L's flow bench, which runs flow/run.sh; `make flow` on commit c42ad10, with the same
+U's flow bench, which runs flow/run.sh; `make flow` on commit c42ad10, with the same
 rtl/vco_ctrl.sv and flow scripts, gave the same, and the flip-flop count and the die's sides
 are from that run).
 
@@ -590,8 +663,8 @@ varactor's gate can sit at VTUNE = 0 while its channel swings to VDD plus half t
 differential amplitude, so at the fast corner (1.32 V) the differential peak must stay under
 about 0.66 V, boost included. The tail current is sized to this, and it grows with the bank
 code only as fast as the tank's parallel resistance falls. The largest oxide voltages are
-1.617 V on the varactor during start-up at fast, and 1.637 V over 8 mismatch samples at fast
-and cold (run L). An amplitude-regulation loop, the specification's later work, would widen
+1.623 V on the varactor during start-up at fast, 1.634 V during start-up at fast and cold, and
+1.640 V over 8 mismatch samples at fast and cold (run U). An amplitude-regulation loop, the specification's later work, would widen
 this margin.
 
 **Wiring loss in the kit's metal stack.** At 2.4 GHz a small series resistance behind the
@@ -599,12 +672,15 @@ tank's capacitance costs a large share of its parallel resistance, and the kit's
 metals (Metal2 to Metal5, 88 mOhm/sq) and vias (9 ohm a cut from Via1 to Via4, in Magic's
 IHP values) are where it gathers. The core therefore carries the tank's current on TopMetal2
 (11 mOhm/sq) and TopMetal1 as far as the devices, and drops to them through full via arrays
-(section 10; doc/design.md, 4). Two sizes follow from it. The pair is 288 um a device at
-gm/ID 22, 48 units of two 6 um fingers, where the first drawn core had 240 um at gm/ID 21, so
-that the loop gain at slow and hot holds 2.5 with the wiring's resistance as well
-(doc/failures.md, 32). The larger pair's gates and the plates add capacitance on TP and TN,
-so the fixed MIM is trimmed from 9 + 3 fine units to 6 + 3, which puts the band back
-(doc/failures.md, 33).
+(section 10; doc/design.md, 4). Three sizes follow from it. The pair is 288 um a device at
+gm/ID 22, where the first drawn core had 240 um at gm/ID 21, so that the loop gain at slow
+and hot holds 2.5 with the wiring's resistance as well (doc/failures.md, 32). Its fingers are
+3 um, 96 a device, because a finger contacted at one end carries a gate resistance of about
+7 W / (3 L) ohm in salicided poly: 3 um fingers give a quarter of 6 um fingers' (design review
+J2). The larger pair's gates and the plates add capacitance on TP and TN, so the fixed MIM is
+trimmed from the first core's 9 + 3 fine units to 5 + 2, which puts the band back
+(doc/failures.md, 33; doc/design.md, 1.2). Even so the wiring costs Rp 8.2 to 9.1% at 85 C
+(run R), over the architecture's budget (section 14).
 
 **Thick top metal for the coil.** The coil is drawn on TopMetal2, the kit's 3 um top metal at
 11 mOhm/sq, which gives Q 13.5 at 2.4 GHz for 3.9 nH in a 300 um outline (section 9). The
@@ -628,18 +704,30 @@ doc/design.md and doc/failures.md.
 
 - The design departs from the architecture's first budgets: the tail is 0.8 mA plus one
   50 uA unit for each bank unit, not 1.5 mA; the pair is 288 um wide at gm/ID 22; the boost
-  leg adds 6%; and the bank has 6 fixed and 3 fine MIM units. vco_tail has three more ports
+  leg adds 6%; and the bank has 5 fixed and 2 fine MIM units. vco_tail has three more ports
   than the architecture's table, B2, B1 and B0.
-- The least margins are the varactor's thin oxide, 13 mV at fast and cold over 8 mismatch
-  samples (1.637 V against 1.65 V); the loop gain at slow and hot, 2.756 against 2.5 on the
-  sign-off's extraction; the coverage, 53.5 MHz at the low end of the band and 59.3 MHz at
-  the high end; and the system bench's woken tank, 10.3 MHz inside code 5's range at slow (run
-  L). The amplitude-regulation loop of later work would widen the first two.
-- The sign-off extracts capacitance only, so no row of CI sees the wiring's resistance. The
-  core is drawn to keep that resistance out of the tank (section 10), and a recorded rc
-  extraction shows it, `make rc-loss`, not CI: in run W the wiring cost Rp 3.8 to 4.7% and
-  the loop gain at slow and hot read 2.655 with it. Its figures are in doc/design.md, 4, and
-  doc/design_review.rst, G1.
+- The least margins are the varactor's thin oxide, 10 mV at fast and cold over 8 mismatch
+  samples (1.640 V against 1.65 V) and 16 mV at fast and cold during start-up (1.634 V); the
+  loop gain at slow and hot, 2.722 against 2.5 on the sign-off's extraction (run U) and 2.506
+  with the wiring's resistance at maximum sheets (run R); and the coverage, 63.0 MHz at the low
+  end of the band and 62.4 MHz at the high end (run U). The amplitude-regulation loop of later
+  work would widen the first two. The system bench's woken tank sits 10.1 MHz inside code 5's
+  range at slow (run U); that is VTUNE's headroom within the written code, not a margin.
+- The wiring's resistance costs more of the tank's Rp than the architecture's budget allows.
+  The sign-off extracts capacitance only, so no row of CI sees it; the recorded rc extraction,
+  `make rc-loss`, does. In run R, on the plain core, the wiring cost Rp 8.2 to 9.1% at 85 C
+  with typical sheets, 9.11% at code 0, against the budget of 4.6%: the budget is missed after
+  three attempts (doc/failures.md, 40), and signoff/pending holds it as its one row. The loop
+  gain at slow and hot still holds 2.5: 2.703 on the c extraction, 2.531 with the wiring at
+  typical sheets and 2.506 at maximum sheets, all at 85 C (doc/design.md, 4.3).
+- The coverage carries an allowance of -3% and +3% on the coil's inductance (section 9), not
+  the 6% by which a held-out coil's field-solver model differed from the sizer's: a coil 6%
+  below its model misses coverage_low at slow_cmin by 17.0 MHz (commit 6a85fa8, on the layout
+  before the plain core; doc/failures.md, 44).
+- The benches run at trtol 7 with 10 ps steps and read the frequency about 0.46% low and the
+  amplitude 0.8% low (doc/failures.md, 48). Tighter steps would double CI's cost. At slow_cmin
+  the true lowest frequency lies about 10 MHz above the printed one, inside coverage_low's
+  margin.
 - The joins outside the drawn core carry estimated wire loads until those parts are drawn
   (design review G3): ip/rufwakevco.spice gives each coil lead 3.2 fF, each buffer tap 2.8 fF,
   each output's route to the mixer 7.5 fF, BOOST 3.7 fF and NBIAS 4.5 fF, each a length times
@@ -652,11 +740,15 @@ doc/design.md and doc/failures.md.
   Q is 11.2, pessimistic by 7%.
 - The coil, the one-shot and the buffer are schematics: they are not drawn, so every figure of
   the macro is on the extracted core with those three blocks as schematics.
-- The phase noise is a Leeson estimate, not a phase-noise simulation (section 8).
-- The envelope steps down by up to 8.1% when BOOST falls (section 7); it stays inside the
+- The phase noise is a Leeson estimate, not a phase-noise simulation, and its linear .noise
+  does not see the tail's noise reach the tank (section 8).
+- The envelope steps down by up to 7.8% when BOOST falls (section 7); it stays inside the
   start-up band, and the regulation loop of later work would remove most of it.
-- While EN is low, the IBIAS sink (2 um) drops about 15 mV at 50 uA; that drop was not
-  simulated on its own.
+- IBIAS must be off while EN is low. Left on, it is sunk through a 2 um switch, the pin at
+  16.7 to 20.1 mV and no node above VDD (run U, powerdown bench, case 2), but its 50 uA is
+  drawn from the supply, 25 times the power-down limit (section 7).
+- The model's default parameters are the tt fit on commit 6b6ffcb, one fine MIM unit before
+  run U's layout; their fixed capacitance is 9.2 fF higher than run U's fit (section 11.1).
 - The bank code must not change while ready is high: vco_ctrl loads b whenever band_wr is
   high, and a new code during start-up or in lock moves the frequency by one bank step.
 
@@ -665,33 +757,42 @@ doc/design.md and doc/failures.md.
 Each figure in this datasheet names one of the following runs. The sign-off is `signoff run`
 on the project's two configurations; only a last line of SIGNOFF PASS is signed off.
 
-- **Run L**: `.ci/run` on a clean clone of commit dd1c611 (2026-12-25), with an empty HOME,
-  on the core redrawn for its wiring loss. Both configurations ended SIGNOFF PASS:
-  signoff/rufwakevco.toml in 1173 s and signoff/vco_core.toml in 46 s, 1201 s for the whole
-  run. Every row of the macro ran on the extracted core at the five corners, the four planted
-  faults were caught, and 187 tests passed. signoff/pending held only the four rows on the
-  specification owner's files.
-- **Run W**: `make rc-loss` on the work tree of commit 3dc58d4, whose layout is run L's: the
-  core extracted with parasitics "c" and "rc", loopgain at slow and 85 C and tune at
-  slow_cmin and fast_cmax on each (doc/design.md, 4.3).
+- **Run U**: `.ci/run` on a clean clone of commit f9314f0 (2026-12-26), with an empty HOME,
+  on the plain core. Both configurations ended SIGNOFF PASS: signoff/rufwakevco.toml in 845 s
+  and signoff/vco_core.toml in 76 s, side by side, 878 s for the whole run and 100.7
+  core-minutes of CPU (user plus system). Every row of the macro ran on the extracted core at
+  the five corners, the mirror check found 0 differences but its named exceptions, the four
+  planted faults were caught, and 214 tests passed. signoff/pending held one row, the wiring
+  budget (section 14). Each bench's share of a run is in doc/design.md, 5
+  (benches/measure/ci_cost.py).
+- **Runs S and T**: two earlier `.ci/run`s on the same layout, which stopped with "timestep too
+  small" (doc/failures.md, 50); no figure here cites them.
+- **Run R**: `make rc-loss` in the work tree of commit 6b6ffcb, the plain core with 5 fixed and
+  3 fine MIM units (the final trim took one fine unit out, 10 fF differential): the core
+  extracted with parasitics "c" and with wire resistance at 85 C (typical and maximum sheets)
+  and at -40 C; loopgain at slow and 85 C and tune at slow_cmin and fast_cmax on each
+  (doc/design.md, 4.3).
+- **Run L**: `.ci/run` on a clean clone of commit dd1c611 (2026-12-25), on the core before
+  the plain redraw; cited only where a figure is set beside run U's.
 - **Recorded runs**, too long for CI, each on the commit named where it is cited: `make coil`
   and `make sizer-bench` (section 9), `make pushing` (section 6.2, on the first drawn core),
   `make varicap` (section 13), `make flow` (section 12), `make model-record` (section 11.1),
-  `make tuning-curves` on run L's model bench at tt (section 6.1), and `make crossings` and
-  `make startup-reltol` (doc/design_review.rst).
+  benches/model/curves.py, `make tuning-curves`' script, on run U's model bench folder at tt
+  (section 6.1), and `make crossings` (section 9, on commit 6a85fa8) and `make
+  startup-reltol` (doc/design_review.rst).
 - **Scratch**: a run while designing whose folder was not kept, named as such where cited
   (section 12).
 
-The runs before run L (A to D, M, P and S) were on the first cut or on the first drawn core,
-whose circuits are gone; no figure here cites them, and doc/design_review.rst, 1, lists A to
-D.
+The runs before run L (A to D, M, P, and the first S) were on the first cut or on the first
+drawn core, whose circuits are gone; no figure here cites them, and doc/design_review.rst, 1,
+lists A to D.
 
 The following table gives the state of each view.
 
 | view | state |
 |---|---|
 | schematic | every block hand-written in ip/ |
-| layout | vco_core drawn by layout/vco_core.py with the kit's PCells: DRC zero, LVS match, 24,255 um^2 (signoff/vco_core.toml, SIGNOFF PASS in run L); the coil, one-shot and buffer are not drawn |
-| extraction | Magic, capacitance only; every row of the macro runs on it, with equal fingers merged by layout/merge.py; the wiring's resistance is checked by run W, not by CI |
-| model | model/rufwakevco.va, compiled by OpenVAF; 0.070% against the extracted transistors at tt (run L) |
-| controller | rtl/vco_ctrl.sv: logic bench, reset test and a seeded random run around the model, and the stock OpenROAD flow at slow and fast (run L) |
+| layout | vco_core drawn by hand in layout/ with the kit's PCells, its matched groups mirrored: DRC zero, LVS match, mirror check clean, 31,410 um^2 (signoff/vco_core.toml, SIGNOFF PASS in run U); the coil, one-shot and buffer are not drawn |
+| extraction | Magic, capacitance only; every row of the macro runs on it, with equal fingers merged by layout/merge.py; the wiring's resistance is measured by `make rc-loss` (run R), not by CI, and misses its budget |
+| model | model/rufwakevco.va, compiled by OpenVAF; 0.076% against the extracted transistors at tt (run U) |
+| controller | rtl/vco_ctrl.sv: logic bench, reset test and a seeded random run around the model, and the stock OpenROAD flow at slow and fast (run U) |
