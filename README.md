@@ -13,8 +13,9 @@ raises ready when the LO has settled.
 The IP comes in these views:
 - schematic: every block a hand-written SPICE subcircuit in ip/, sized from gm/ID tables
   (gmid/), the coil from the project's own spiral sizer (sizer/);
-- layout: the core (pair, tail, varactors, bank) drawn by a script (layout/), DRC clean and
-  LVS matched;
+- layout: the core (pair, tail, varactors, bank) drawn by hand in short scripts (layout/),
+  each matched group one half and its mirror image, DRC clean, LVS matched and
+  mirror-checked;
 - extraction: Magic's capacitance extraction of the core, on which every row of the macro is
   simulated;
 - model: model/rufwakevco.va, an event-free Verilog-A model compiled by OpenVAF, its
@@ -33,7 +34,7 @@ curves, the start-up, the coil, the layout, the model, the controller and the li
                   +--+---------+--+
                  TP  |         |  TN
    VTUNE --> vco_var |         |  PMOS varactors: gate on VTUNE; channel and n-well on the tank
- B2 B1 B0 -> vco_bank|         |  6 fixed + 3 fine MIM units, 7 switched units (1:2:4)
+ B2 B1 B0 -> vco_bank|         |  5 fixed + 2 fine MIM units, 7 switched units (1:2:4)
             vco_pair +--X------+  NMOS cross-coupled pair              TP/TN --> vco_buf --> OUTP/OUTN
                         | TAIL                                          (source followers)  (mixer)
  IBIAS ---> vco_tail ---+  mirror 1:16 + 1 unit a bank unit, RC-filtered gate, bypass, boost --NBIAS--> vco_buf
@@ -44,85 +45,94 @@ curves, the start-up, the coil, the layout, the model, the controller and the li
 vco_core = pair + tail + var + bank, the drawn and extracted cell. rufwakevco = vco_core +
 vco_coil + vco_oneshot + vco_buf, with each varactor's n-well junction beside the core.
 
-![vco_core as drawn, 111.66 um x 217.22 um](doc/img/layout.png)
+![vco_core as drawn, 111.6 um x 281.24 um](doc/img/layout.png)
 
-*vco_core as drawn by `make layout` at commit a7e6ae2 (the layout of commit ae5e9d7, which run
-L signed off), 111.66 um x 217.22 um, plotted by `$PYTHON_EXE doc/layout_png.py` with the
-pair, the bank, the varactors and the tail boxed and named. From the bottom: the VDD bus, the
-tail, the pair, and the bank with the varactors under the coil's TopMetal2 exits. DRC clean,
-LVS match in run L.*
+*vco_core as drawn, the layout that run U signed off, 111.6 um x 281.24 um, plotted by
+`$PYTHON_EXE doc/layout_png.py` at commit ff6c9bc with the pair, the bank, the varactors and
+the tail boxed and named. From the bottom: the VDD bus, the tail with the ROOM left for the
+regulated leg and the band's tail units, the pair (3 um fingers, ABBABAAB twelve times, the
+TAIL bus between its plates), and the bank, TN's half and its mirror image, with the varactors
+under the coil's TopMetal2 exits and row 7 left for the band group. DRC clean, LVS match, 0
+differences in the mirror check but its named exceptions, in run U.*
 
 ## Results
 
-**Run L** is `.ci/run` on a clean clone of commit dd1c611 (2026-12-25), with an empty HOME:
+**Run U** is `.ci/run` on a clean clone of commit f9314f0 (2026-12-26), with an empty HOME:
 `signoff run` on both configurations, each ending SIGNOFF PASS, signoff/rufwakevco.toml in
-1173 s and signoff/vco_core.toml in 46 s, 1201 s for the whole run, and 187 tests passed.
-Every row of the macro runs on the extracted vco_core, Magic's capacitance extraction with
-equal fingers merged (`make extract`), with the estimated wire loads outside the core that
-ip/rufwakevco.spice carries; the coil, one-shot and buffer are schematics, which is why
-signoff words each row "met on the schematic". The corners are the lock's: tt (1.2 V, 27 C),
-slow (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs), slow_cmin (ss,
-1.08 V, -40 C, passives bcs) and fast_cmax (ff, 1.32 V, 85 C, passives wcs). The earlier runs
-(A to D and the single-bench runs) were on the first cut or the first drawn core, whose
-circuits are gone, and no figure here cites them.
+845 s and signoff/vco_core.toml in 76 s, side by side, 878 s for the whole run and 100.7
+core-minutes of CPU (user plus system); 214 tests passed. Every row of the macro runs on the
+extracted vco_core, Magic's capacitance extraction with equal fingers merged (`make
+extract`), with the estimated wire loads outside the core that ip/rufwakevco.spice carries;
+the coil, one-shot and buffer are schematics, which is why signoff words each row "met on the
+schematic". The corners are the lock's: tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, passives
+wcs), fast (ff, 1.32 V, 85 C, passives bcs), slow_cmin (ss, 1.08 V, -40 C, passives bcs) and
+fast_cmax (ff, 1.32 V, 85 C, passives wcs). Runs S and T, two earlier CI runs on the same
+layout, stopped with "timestep too small" (doc/failures.md, 50); the runs before them were on
+earlier cores, and no figure here cites them. Each bench's share of a run's time is in
+doc/design.md, 5 (benches/measure/ci_cost.py).
 
 The following table gives each row of the specification with its worst figure over the
 corners where it is judged. The datasheet's section 5 gives every corner.
 
 | row | limit | worst figure | where | status | run |
 |---|---|---|---|---|---|
-| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V (GHz) | <= 2.35 | 2.296 | slow_cmin | met, extracted core | L |
-| coverage_high: highest frequency (GHz) | >= 2.45 | 2.509 | fast_cmax | met, extracted core | L |
-| coverage_overlap: least overlap of adjacent codes (MHz) | >= 0 | 32.7 | fast_cmax | met, extracted core | L |
-| startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 46.8 | slow | met, extracted core | L |
-| startup_mismatch: 8 fixed-seed samples (ns) | <= 300 | 25.2 | tt | met, extracted core | L |
-| buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 750 | slow | met, extracted core | L |
-| power: after the one-shot, higher end code (mW) | <= 7.2 | 3.61 | tt | met, extracted core | L |
-| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.212 | fast | met, extracted core | L |
-| model: model against transistors, VTUNE 0.54 V, codes 3 and 4 (%) | <= 0.5 | 0.070 | tt | met, model against extracted core | L |
-| logic_bench: failed checks around the model (count) | 0 | 0 of 1765 | tt | met, RTL with the model | L |
-| logic_reset: cycles with an unknown output after reset (count) | 0 | 0 | tt | met, RTL | L |
-| flow_routing: violations after routing (count) | 0 | 0 | slow and fast | met, stock flow | L |
-| flow_slack_slow: worst setup or hold slack, 5% derate (ns) | >= 0 | 0.308 (hold) | slow | met, stock flow | L |
-| flow_slack_fast (ns) | >= 0 | 0.120 (hold) | fast | met, stock flow | L |
-| phase_noise (stretch): Leeson ESTIMATE from .noise, mid-tune (dBc/Hz) | <= -110 | -117.6 | fast_cmax | met, extracted core | L |
-| startup_fast (stretch) (ns) | <= 150 | 24.7 | tt | met, extracted core | L |
+| coverage_low: lowest frequency, 8 codes, VTUNE 0 to 1.08 V (GHz) | <= 2.35 | 2.287 | slow_cmin | met, extracted core | U |
+| coverage_high: highest frequency (GHz) | >= 2.45 | 2.512 | fast_cmax | met, extracted core | U |
+| coverage_overlap: least overlap of adjacent codes (MHz) | >= 0 | 33.5 | fast_cmax | met, extracted core | U |
+| startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 46.6 | slow | met, extracted core | U |
+| startup_mismatch: 8 fixed-seed samples (ns) | <= 300 | 24.7 | tt, sample 8 | met, extracted core | U |
+| buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 753 | slow | met, extracted core | U |
+| power: after the one-shot, higher end code (mW) | <= 7.2 | 3.53 | tt | met, extracted core | U |
+| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.225 | fast, fast_cmax | met, extracted core | U |
+| model: model against transistors, VTUNE 0.54 V, codes 3 and 4 (%) | <= 0.5 | 0.076 | tt | met, model against extracted core | U |
+| logic_bench: failed checks around the model (count) | 0 | 0 of 1765 | tt | met, RTL with the model | U |
+| logic_reset: cycles with an unknown output after reset (count) | 0 | 0 of 401 | tt | met, RTL | U |
+| flow_routing: violations after routing (count) | 0 | 0 | slow and fast | met, stock flow | U |
+| flow_slack_slow: worst setup or hold slack, 5% derate (ns) | >= 0 | 0.308 (hold) | slow | met, stock flow | U |
+| flow_slack_fast (ns) | >= 0 | 0.120 (hold) | fast | met, stock flow | U |
+| phase_noise (stretch): Leeson ESTIMATE from .noise, mid-tune (dBc/Hz) | <= -110 | -117.5 | fast_cmax | met, extracted core | U |
+| startup_fast (stretch) (ns) | <= 150 | 24.3 | tt | met, extracted core | U |
 
 The project's own rows hold the design reviews' findings (doc/design_review.rst). Slow and
 hot is the slow corner at 85 C; fast and cold is the fast corner at -40 C.
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
-| loop_gain, least of 9 points (R12, F2) | >= 2.5 | 2.756 | slow and hot | L |
-| oxide_varactor_tuned, 16 settled points (V) | <= 1.65 | 1.612 | fast | L |
-| oxide_varactor, codes 0 and 5, VTUNE 0 (V) | <= 1.65 | 1.637 | fast and cold, 8 samples | L |
-| oxide_switch_vgd / vgs, off B0 switch (V) | <= 1.65 | 1.534 / 1.538 | fast and cold | L |
-| oxide_varactor_startup (V) | <= 1.65 | 1.617 | fast | L |
-| oxide_pair_vgs / vgd (V) | <= 1.65 | 0.68 / 0.63 | slow_cmin / tt | L |
-| startup_mismatch_slow: 4 samples (ns) | <= 300 | 49.1 | slow | L |
-| startup_reenable: after 62.5 ns of EN low (ns) | <= 300 | 46.4 | slow | L |
-| startup_short_low: after 31 ns of EN low (ns) | <= 300 | 46.4 | slow | L |
-| model_overlap: the model's least overlap of adjacent codes (D3) (MHz) | >= 0 | 67.2 | tt | L |
-| system_wakeup: vco_ctrl wakes the extracted macro (count) | 0 | 0 | every corner | L |
-| core_loop_gain: vco_core alone on its coil (signoff/vco_core.toml) | >= 2.5 | 2.88 | fast_cmax | L |
+| loop_gain, least of 9 points (R12, F2) | >= 2.5 | 2.722 | slow and hot | U |
+| oxide_varactor_tuned, 16 settled points (V) | <= 1.65 | 1.615 | fast | U |
+| oxide_varactor, codes 0, 5 and 7, VTUNE 0 (V) | <= 1.65 | 1.640 | fast and cold, 8 samples (sample 3) | U |
+| oxide_switch_vgd / vgs, off B0 switch (V) | <= 1.65 | 1.535 / 1.534 | fast and cold | U |
+| oxide_varactor_startup, boost included (V) | <= 1.65 | 1.634 | fast and cold (J5) | U |
+| oxide_pair_vgs / vgd (V) | <= 1.65 | 0.70 / 0.65 | slow_cmin / tt | U |
+| startup_mismatch_slow: 4 samples (ns) | <= 300 | 48.3 | slow, sample 1 | U |
+| startup_reenable: after 62.5 ns of EN low (ns) | <= 300 | 46.1 | slow | U |
+| startup_short_low: after 31 ns of EN low (ns) | <= 300 | 46.1 | slow | U |
+| powerdown_ibias_on_node: highest node, EN low, IBIAS left on (J12, K11) (V) | <= 1.65 | 1.32 (VDD) | fast, fast_cmax | U |
+| model_overlap: the model's least overlap of adjacent codes (D3) (MHz) | >= 0 | 67.4 | tt | U |
+| system_wakeup: vco_ctrl wakes the extracted macro (count) | 0 | 0 | every corner | U |
+| core_loop_gain: vco_core alone on its coil (signoff/vco_core.toml) | >= 2.5 | 2.85 | fast_cmax | U |
 
-The sign-off's extraction has no wire resistance. The tank's wiring is drawn to keep its
-resistance out (design review G1), and a recorded rc extraction, `make rc-loss`, shows it
-outside CI. In run W, `make rc-loss` on the work tree of commit 3dc58d4, whose layout is run
-L's, the wiring cost Rp 3.8 to 4.7% and the loop gain at slow and hot read 2.655
-(doc/design.md, 4.3).
+The sign-off's extraction has no wire resistance. The recorded rc extraction, `make rc-loss`,
+measures it outside CI with the metal's sheet and cut resistance at the bench's temperature,
+typical and maximum, and the pair's gate resistance (design review J1, J2). In run R, `make
+rc-loss` in the work tree of commit 6b6ffcb (the plain core, one fine MIM unit before the
+final trim), the wiring cost Rp 8.2 to 9.1% at 85 C with typical sheets, 9.11% at code 0,
+against the architecture's budget of 4.6%: missed after three attempts (doc/failures.md, 40),
+it is the one row of signoff/pending. The least loop gain at slow and 85 C reads 2.703 on the
+c extraction, 2.531 with the wiring at typical sheets and 2.506 at maximum sheets, at least
+2.5 on all three (doc/design.md, 4.3).
 
-Four planted faults, each a patch applied to a copy, are caught in run L: a one-shot resistor
-returned to VDD (by powerdown, 12.65 uA at fast), vco_ctrl loading band without band_wr (by
-logic_bench, 20 failures), B2's units wired to B1 (by model_overlap, -123.4 MHz, while the
-model bench still reads 0.185%), and a pair gate wired to the wrong side (by LVS). Nothing of
-the project is pending: signoff/pending holds four rows, with keys starting `shared:`, about
-the specification owner's files, and no row, cell or fault of the project.
+Four planted faults, each a patch applied to a copy, are caught in run U: a one-shot resistor
+returned to VDD (by powerdown, 12.67 uA at fast), vco_ctrl loading band without band_wr (by
+logic_bench, 20 failures), B2's units wired to B1 (by model_overlap, -123.9 MHz, while the
+model bench still reads 0.186%), and a pair gate wired to the wrong side (by LVS). One thing
+is pending: signoff/pending holds one row, `budget:wiring_loss`, the wiring budget above; it is
+not a row of signoff, since the sign-off's extraction is capacitance-only.
 
 ![Each bank code's range over VTUNE 0 to 1.08 V at the five corners](doc/img/tuning.png)
 
 *Tuning ranges per bank code at the five corners against the 2.35 to 2.45 GHz band, extracted
-core: run L's tune bench, drawn by `doc/plots.py` from run L's folder.*
+core: run U's tune bench, drawn by `doc/plots.py` from run U's folder.*
 
 ## Sign-off and commands
 
@@ -135,20 +145,28 @@ means that everything that failed is on the pending list.
   vco_core (build/layout/vco_core.gds), extracts it (build/extracted/), compiles vco_ctrl
   for the system bench (build/rtl/), and runs `signoff run` on both configurations side by
   side, printing each one's wall time.
-- `make test`: the same, then prints signoff/pending and runs the project's tests (pytest).
-  `.ci/run` calls it, after installing what it needs into build/venv, and prints its wall
-  time.
+- `make test`: the same with the mirror check, then prints signoff/pending and runs the
+  project's tests (pytest). `.ci/run` calls it, after installing what it needs into
+  build/venv, and prints its wall time and its CPU time in core-minutes.
 - `make layout`, `make extract`: the drawn core, and its merged extraction.
+- `make mirror`: the mirror check (design review J3), in `make test`: the drawn core XORed
+  with its image about the TP/TN axis on every layer, and the pair and each bank switch with
+  their own half turn; any difference but the named exceptions (layout/mirror.py) fails.
 - `make flow`: vco_ctrl through the stock OpenROAD flow into build/flow, with its layout plot.
 - `make sizer-bench`: the sizer's search against exhaustive enumeration.
 - Recorded runs, too long for CI; their results are in doc/design_review.rst and the
   datasheet:
-  - `make crossings` (design review F1 to F3);
+  - `make crossings` (design review F1 to F3; J13: the coil's inductance at -3% and +3% at
+    slow_cmin and fast_cmax);
   - `make startup-reltol` (R4);
   - `make pushing` (R7);
   - `make varicap` (the kit's varicap beside the PMOS varactor);
   - `make tuning-curves` (the model's curves from the last model bench at tt);
-  - `make rc-loss` (G1: the core extracted with and without wire resistance, side by side);
+  - `make rc-loss` (G1, J1, J2: loopgain at slow and 85 C and tune at slow_cmin and
+    fast_cmax on the core extracted four ways, printed in columns: c, the sign-off's
+    extraction; rc hot typical, wire resistance at typical sheets and 85 C (-40 C for
+    slow_cmin); rc hot maximum, at the maximum sheets and 85 C; with the pair's gate
+    resistance in both rc columns);
   - `make model-record` (G8: the model bench at tt into model/fit_tt.txt).
 - While designing: `signoff sim signoff/rufwakevco.toml BENCH --corner tt --samples 0`.
 
