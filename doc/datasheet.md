@@ -664,8 +664,8 @@ differential amplitude, so at the fast corner (1.32 V) the differential peak mus
 about 0.66 V, boost included. The tail current is sized to this, and it grows with the bank
 code only as fast as the tank's parallel resistance falls. The largest oxide voltages are
 1.623 V on the varactor during start-up at fast, 1.634 V during start-up at fast and cold, and
-1.640 V over 8 mismatch samples at fast and cold (run U). An amplitude-regulation loop, the specification's later work, would widen
-this margin.
+1.640 V over 8 mismatch samples at fast and cold (run U). An amplitude-regulation loop, the
+specification's later work, would widen this margin.
 
 **Wiring loss in the kit's metal stack.** At 2.4 GHz a small series resistance behind the
 tank's capacitance costs a large share of its parallel resistance, and the kit's lower
