@@ -789,7 +789,10 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        (helper A); the datasheet states the allowance and the -6% point that misses
        (doc/failures.md, 44)
      - ``make crossings``' coil table
-     - COIL_K
+     - run K on run U's layout: coverage holds at all four points; least margins 28.4 MHz
+       (coverage_low, -3%, slow_cmin: 2.3217 GHz) and 24.1 MHz (coverage_high, +3%,
+       fast_cmax: 2.4741 GHz); least overlap 32.3 MHz (+3%, fast_cmax); a -6% coil missed
+       coverage_low by 17.0 MHz on 7cecfb8's layout (helper A)
    * - K10
      - medium
      - The plain core would be drawn twice and leave no reserve: 5% at 85 C left nothing

@@ -32,29 +32,29 @@ parameter real rsi   = 2832.7;          // substrate, a port
 parameter real csi   = 18.598e-15;      // substrate, a port
 
 // ------------------------------------------------------------------ tank capacitance, differential
-parameter real cfix  = 937.49e-15;      // fixed MIM, pair, buffer, wells, wiring, bank off
-parameter real cb0   = 32.759e-15;      // bank bit 0 step
-parameter real cb1   = 66.515e-15;      // bank bit 1 step
-parameter real cb2   = 132.07e-15;      // bank bit 2 step
-parameter real cvar  = 113.17e-15;      // varactor step, VTUNE high to low
-parameter real von   = 0.39937;         // varactor centre below VDD
-parameter real vw    = 0.2225;          // varactor width
+parameter real cfix  = 928.33e-15;      // fixed MIM, pair, buffer, wells, wiring, bank off
+parameter real cb0   = 32.781e-15;      // bank bit 0 step
+parameter real cb1   = 66.532e-15;      // bank bit 1 step
+parameter real cb2   = 132.1e-15;       // bank bit 2 step
+parameter real cvar  = 112.92e-15;      // varactor step, VTUNE high to low
+parameter real von   = 0.39973;         // varactor centre below VDD
+parameter real vw    = 0.22355;         // varactor width
 parameter real vlog  = 0.03;            // logic input threshold width
 
 // ------------------------------------------------------------------ tank loss, differential
-parameter real gfix  = -0.28929e-3;     // code 0, varactor low; less the pair's excess over tanh
-parameter real gb0   = 11.957e-6;       // bank bit 0
-parameter real gb1   = 23.265e-6;       // bank bit 1
-parameter real gb2   = 46.615e-6;       // bank bit 2
-parameter real gvar  = -38.035e-6;      // varactor, VTUNE high to low
+parameter real gfix  = -0.28481e-3;     // code 0, varactor low; less the pair's excess over tanh
+parameter real gb0   = 11.73e-6;        // bank bit 0
+parameter real gb1   = 23.129e-6;       // bank bit 1
+parameter real gb2   = 46.461e-6;       // bank bit 2
+parameter real gvar  = -39.542e-6;      // varactor, VTUNE high to low
 
 // ------------------------------------------------------------------ pair and tail
-parameter real it0   = 0.92514e-3;      // 16 units, code 0
+parameter real it0   = 0.92541e-3;      // 16 units, code 0
 parameter real itb0  = 56.298e-6;       // +1 unit on B0
 parameter real itb1  = 112.58e-6;       // +2 units on B1
 parameter real itb2  = 225.15e-6;       // +4 units on B2
-parameter real itbst = 57.184e-6;       // boost leg, 1 unit
-parameter real gmid  = 17.927;          // pair gm/ID, 1/V
+parameter real itbst = 57.238e-6;       // boost leg, 1 unit
+parameter real gmid  = 17.922;          // pair gm/ID, 1/V
 
 // ------------------------------------------------------------------ bias and one-shot
 parameter real iref  = 50e-6;           // IBIAS
@@ -68,7 +68,7 @@ parameter real tbf   = 1.3231e-6;       // bias node, filter R C
 parameter real thld  = 3e-9;            // bias hold, EN low
 
 // ------------------------------------------------------------------ buffer
-parameter real gbuf  = 0.73797;         // follower gain into 200 fF
+parameter real gbuf  = 0.73671;         // follower gain into 200 fF
 parameter real vout  = 0.54481;         // output DC
 parameter real rout  = 10;              // output resistance
 parameter real ibuf  = 1.6042e-3;       // supply current, both followers

@@ -452,26 +452,22 @@ and its effective inductance at 2.4 GHz 6% high. The coverage therefore carries 
 of -3% and +3% on the coil's inductance; 3% of inductance moves the frequency by about 1.5%,
 some 36 MHz. `make crossings` runs the tune bench at the two coverage corners on copies of the
 design with the pi-model's L1 and L2 scaled, and the coverage holds at all four points. The
-following table gives them (tune bench, extracted layout, `make crossings` on commit 6a85fa8).
+following table gives them (run K: `make crossings` with its corner crossings left out, on
+the layout of run U, tune bench, extracted layout).
 
 | coil inductance | corner | coverage_low (GHz), <= 2.35 | coverage_high (GHz), >= 2.45 | coverage_overlap (MHz), >= 0 |
 |---|---|---|---|---|
-| -3% | slow_cmin | 2.3307 | 2.7069 | 91.7 |
-| -3% | fast_cmax | 2.2048 | 2.5497 | 34.0 |
-| +3% | slow_cmin | 2.2626 | 2.6271 | 87.7 |
-| +3% | fast_cmax | 2.1377 | 2.4711 | 31.7 |
+| -3% | slow_cmin | 2.3217 | 2.6914 | 90.7 |
+| -3% | fast_cmax | 2.2088 | 2.5523 | 34.7 |
+| +3% | slow_cmin | 2.2538 | 2.6123 | 87.1 |
+| +3% | fast_cmax | 2.1417 | 2.4741 | 32.3 |
 
-The least margins are 19.3 MHz at the low end (-3%, slow_cmin) and 21.1 MHz at the high end
+The least margins are 28.4 MHz at the low end (-3%, slow_cmin) and 24.1 MHz at the high end
 (+3%, fast_cmax). The allowance does not reach an error as large as the held-out coil's 6%: at
--6% the slow_cmin point's lowest frequency is 2.3670 GHz, 17.0 MHz above the 2.35 GHz limit
-(tune bench, the same copy with L1 and L2 at 0.94, commit 6a85fa8). A field-solver check of
-this coil is later work.
-
-These five points come from `make crossings` on commit 6a85fa8, whose layout is that of commit
-7cecfb8, before the plain core and its trim to 5 + 2 fine units; they were not rerun on run
-U's layout. With the nominal coil, run U reads the lowest frequency at slow_cmin 2.287 GHz and
-the highest at fast_cmax 2.512 GHz, where run L read 2.296 and 2.509 GHz on that earlier
-layout. Run K, `make crossings` on run U's layout, replaces them when it is recorded.
+-6% the slow_cmin point's lowest frequency was 2.3670 GHz, 17.0 MHz above the 2.35 GHz limit
+(tune bench, a copy with L1 and L2 at 0.94, commit 6a85fa8, on the layout before the plain
+core; not rerun on run U's layout, whose slow_cmin point sits 9 MHz lower with the nominal
+coil). A field-solver check of this coil is later work.
 
 ## 10. Layout
 
@@ -778,8 +774,8 @@ on the project's two configurations; only a last line of SIGNOFF PASS is signed 
   and `make sizer-bench` (section 9), `make pushing` (section 6.2, on the first drawn core),
   `make varicap` (section 13), `make flow` (section 12), `make model-record` (section 11.1),
   benches/model/curves.py, `make tuning-curves`' script, on run U's model bench folder at tt
-  (section 6.1), and `make crossings` (section 9, on commit 6a85fa8) and `make
-  startup-reltol` (doc/design_review.rst).
+  (section 6.1), and `make crossings` (section 9, run K on run U's layout; the -6% point on commit 6a85fa8)
+  and `make startup-reltol` (doc/design_review.rst).
 - **Scratch**: a run while designing whose folder was not kept, named as such where cited
   (section 12).
 

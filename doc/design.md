@@ -110,7 +110,7 @@ with the wiring's resistance too (section 4), and the larger pair's capacitance 
 fixed MIM (section 1.2). In scratch loopgain runs at slow and 85 C on the extraction, gm at
 code 0 rose from 7.57 to 7.89 mS (+4%).
 
-The pair has 96 units of two 3 um fingers a device (ng 96). An even count lets the fingers
+The pair has 48 units of two 3 um fingers a device (ng 96). An even count lets the fingers
 share drains, and the layout interleaves the two devices common-centroid. The fingers are 3
 um, not 6, because a finger contacted at one end has a gate resistance of about 7 W / (3 L)
 ohm (salicided poly, 7 ohm/sq, process specification 2.7): halving W quarters it, from
@@ -191,7 +191,7 @@ varactors under the coil's TopMetal2 exits. Every group is centred on the TP/TN 
   that is its own image under a half turn (an odd finger count). The MIMs sit in rows 0 to
   6, with dummy rows below and above; row 7 holds bottom plates only, the band group's place
   (step 6), and the channel keeps an x for its lines (BAND_LINES).
-- **Pair** (layout/pair.py). 96 units a device, ABBABAAB twelve times, on one diffusion of 3
+- **Pair** (layout/pair.py). 48 units a device, ABBABAAB twelve times, on one diffusion of 3
   um fingers with a dummy at each end: the pattern turned end for end is its complement, so
   the pair is its own image under a half turn. Its TP and TN plates, Metal2 to TopMetal2
   with full via arrays, run its whole length beside the diffusion; the TAIL bus (Metal3, 2.9
