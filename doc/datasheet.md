@@ -558,14 +558,8 @@ frequency (a describing-function run, two passes) to get the capacitance and los
 points. A least-squares fit then gives the capacitance and loss terms. The model's default
 parameters are this fit at tt, so that an integrator's simulation and the logic bench run the
 typical macro. `make model-record` wrote them to model/fit_tt.txt on the work tree of commit
-6b6ffcb, the plain core with 5 fixed and 3 fine MIM units, and tests/test_model_record.py holds
-the .va defaults equal to that file (passed in run U). The final trim took one fine unit out
-after that record, so the defaults are not run U's fit: run U's model bench at tt fits the
-fixed capacitance cfix 928.3 fF against the defaults' 937.5 fF (-1.0%). By 1/sqrt(C), the
-extra 9.2 fF puts the defaults' frequencies 0.35 to 0.45%, some 8 to 11 MHz, below run U's
-fit, the most at code 0 (not simulated with the defaults on this layout); of the other 35
-values, the loss terms gvar, gb0 and gfix differ by 4.0%, 1.9% and 1.5%, and the rest by 0.6%
-or less. A `make model-record` on run U's layout would bring them level. The largest error
+915211a, whose layout is run U's (cfix 928.3 fF, as run U's own fit at tt), and
+tests/test_model_record.py holds the .va defaults equal to that file. The largest error
 of the capacitance fit at tt is 0.143% (run U).
 
 ### 11.2 The model against the transistors
@@ -609,7 +603,7 @@ The model's curves between the ends are in section 6.1.
 Compile the model with `openvaf model/rufwakevco.va`, load it in ngspice with `pre_osdi
 rufwakevco.osdi` in the control section, and instantiate it as `N1 VDD VSS EN B2 B1 B0 VTUNE
 IBIAS OUTP OUTN vco` with `.model vco rufwakevco`. The default parameters are the tt fit
-recorded on commit 6b6ffcb (section 11.1); run U's tt fit, and any corner's, is in the model
+on run U's layout (section 11.1); run U's tt fit, and any corner's, is in the model
 bench's model_params.txt at that corner.
 
 The model has no noise, no oxide stress and no mismatch. It is fitted at one supply, so its
@@ -743,8 +737,6 @@ doc/design.md and doc/failures.md.
 - IBIAS must be off while EN is low. Left on, it is sunk through a 2 um switch, the pin at
   16.7 to 20.1 mV and no node above VDD (run U, powerdown bench, case 2), but its 50 uA is
   drawn from the supply, 25 times the power-down limit (section 7).
-- The model's default parameters are the tt fit on commit 6b6ffcb, one fine MIM unit before
-  run U's layout; their fixed capacitance is 9.2 fF higher than run U's fit (section 11.1).
 - The bank code must not change while ready is high: vco_ctrl loads b whenever band_wr is
   high, and a new code during start-up or in lock moves the frequency by one bank step.
 
