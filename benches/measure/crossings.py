@@ -93,31 +93,40 @@ def against(value, limit):
     return f"{word} by {abs(margin):.4g} {unit}"
 
 
-def coil_table(names, table, limit):
-    """The coil allowance's runs: each coverage row's worst against its limit. Missing cells."""
+def print_rows(names, rows, table, cell):
+    """One table row a run: cell(row, values) for each row it measured; returns the misses."""
     missing = 0
-    heads = [f"{k} {'<=' if limit[k][0] == 'max' else '>='} {limit[k][1]:g} {limit[k][2]}"
-             for k in COIL_ROWS]
-    print()
-    print("| coil allowance | " + " | ".join(heads) + " | netlist |")
-    print("|---" * (len(COIL_ROWS) + 2) + "|")
     for name in names:
         if name not in table:
             print(f"| {name} | no values.csv |")
             missing += 1
             continue
         cells, netlist = [], set()
-        for k in COIL_ROWS:
+        for k in rows:
             vals = [(v, text) for row, v, text, _ in table[name] if row == k]
             if vals:
-                w = worst(vals, limit[k][0])
-                cells.append(f"{w[1]} ({against(w[0], limit[k])})")
+                cells.append(cell(k, vals))
                 netlist |= {n for row, _, _, n in table[name] if row == k}
             else:
                 cells.append("not measured")
                 missing += 1
         print(f"| {name} | " + " | ".join(cells) + f" | {', '.join(sorted(netlist))} |")
     return missing
+
+
+def coil_table(names, table, limit):
+    """The coil allowance's runs: each coverage row's worst against its limit. Missing cells."""
+    heads = [f"{k} {'<=' if limit[k][0] == 'max' else '>='} {limit[k][1]:g} {limit[k][2]}"
+             for k in COIL_ROWS]
+    print()
+    print("| coil allowance | " + " | ".join(heads) + " | netlist |")
+    print("|---" * (len(COIL_ROWS) + 2) + "|")
+
+    def cell(k, vals):
+        w = worst(vals, limit[k][0])
+        return f"{w[1]} ({against(w[0], limit[k])})"
+
+    return print_rows(names, COIL_ROWS, table, cell)
 
 
 def main(argv):
@@ -151,21 +160,7 @@ def main(argv):
         missing += 1
     print("| crossing | " + " | ".join(ROWS) + " | netlist |")
     print("|---" * (len(ROWS) + 2) + "|")
-    for name in names:
-        if name not in table:
-            print(f"| {name} | no values.csv |")
-            missing += 1
-            continue
-        cells, netlist = [], set()
-        for k in ROWS:
-            vals = [(v, text) for row, v, text, _ in table[name] if row == k]
-            if vals:
-                cells.append(worst(vals, side[k])[1])
-                netlist |= {n for row, _, _, n in table[name] if row == k}
-            else:
-                cells.append("not measured")
-                missing += 1
-        print(f"| {name} | " + " | ".join(cells) + f" | {', '.join(sorted(netlist))} |")
+    missing += print_rows(names, ROWS, table, lambda k, vals: worst(vals, side[k])[1])
     if coils:
         missing += coil_table(coils, table, limit)
     return 1 if missing else 0
