@@ -626,9 +626,8 @@ waveforms, and by rerunning benches at single corners. Each result names the run
 
 Runs of this section, besides run R and run H (doc/design.md, 4.3):
 
-- **Run R**: ``make rc-loss`` in the work tree of commit 6b6ffcb (the plain core with 5 fixed
-  and 3 fine MIM units; the final trim removed one fine unit, 10 fF differential), typical
-  sheets at 85 C and -40 C and maximum sheets at 85 C.
+- **Run R**: ``make rc-loss`` in the work tree of commit 66417af (the plain core, the layout
+  of run U), typical sheets at 85 C and -40 C and maximum sheets at 85 C.
 - **Run H**: the same script in a worktree of commit 7cecfb8, the layout before the redraw.
 - **Runs S and T**: ``.ci/run`` on clean clones of commits 78afc86 and 6b7e4f6 with an empty
   HOME: each stopped three or four start-up and system runs with
@@ -638,6 +637,12 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
   ``signoff/vco_core.toml`` in 76 s), 214 tests passed, 878 s of signoff, 100.7 core-minutes
   of CPU (user plus sys); the three planted faults of the macro and the layout's caught;
   signoff/pending held the one row of the wiring budget.
+- **Run V**: ``.ci/run`` on a clean clone of commit 41509e7 (run U's circuits, the model's
+  defaults refitted at tt on them, docs), with an empty HOME, while run R's rc tune runs shared
+  the machine: both configurations SIGNOFF PASS, 214 tests passed, 1100 s and 104.8
+  core-minutes; every row's values equal to run U's.
+- **Run W**: ``.ci/run`` on a clean clone of the final commit, the same way (the closing
+  note gives its times).
 - **Run K**: ``make crossings`` with its six corner crossings left out (``CROSSINGS=``), on
   the final layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
 - **Scratch**: single-bench runs of the helpers and of the layout work, named in each row with
@@ -664,8 +669,8 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        (doc/failures.md, 35 and 36)
      - ``make rc-loss``: c, rc hot typical and rc hot maximum side by side
      - run H (7cecfb8): Rp at code 0 -10.9% (typical, 85 C), loop gain 2.467 with maximum
-       sheets; run R (plain core): -8.2 to -9.1% at the nine points, loop gain 2.531
-       (typical) and 2.506 (maximum), at least 2.5; the 4.6% budget missed after three
+       sheets; run R (plain core): -8.2 to -9.2% at the nine points, loop gain 2.548
+       (typical) and 2.520 (maximum), at least 2.5; the 4.6% budget missed after three
        attempts (doc/failures.md, 40), open in signoff/pending
    * - J2
      - medium
@@ -676,7 +681,7 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        per finger at the bench's temperature
      - ``make rc-loss``'s gate term; doc/design.md 2.1 and 4.2
      - run R: 0.662 ohm a side at 85 C (typical), 0.737 (maximum); removing it alone gave Rp
-       644.0 against 637.4 ohm at code 0 (scratch, run R's netlist): 1.0%
+       644.0 against 637.4 ohm at code 0 (scratch, the typ85 netlist of 6b6ffcb's layout): 1.0%
    * - J3
      - medium
      - TP and TN were not mirror images in the bank: TopVia2 126 against 170 cuts, the bit
@@ -802,7 +807,7 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        group, the tail's ROOM for the regulated leg and the band units, marked in
        doc/img/layout.png
      - ``make rc-loss``; the layout plot
-     - run R: 8.2 to 9.1% against the 4.6% budget, open in signoff/pending; the places left
+     - run R: 8.2 to 9.2% against the 4.6% budget, open in signoff/pending; the places left
        empty: bank row 7 (its bottom plates only), the tail's 48 x 11.6 um ROOM
    * - K11
      - medium

@@ -60,7 +60,9 @@ differences in the mirror check but its named exceptions, in run U.*
 **Run U** is `.ci/run` on a clean clone of commit f9314f0 (2026-12-26), with an empty HOME:
 `signoff run` on both configurations, each ending SIGNOFF PASS, signoff/rufwakevco.toml in
 845 s and signoff/vco_core.toml in 76 s, side by side, 878 s for the whole run and 100.7
-core-minutes of CPU (user plus system); 214 tests passed. Every row of the macro runs on the
+core-minutes of CPU (user plus system); 214 tests passed. Runs V and W, clean clones of the
+commits after it (the model's defaults refitted at tt on the same layout, a measurement
+script tidied, docs), gave every row the same value. Every row of the macro runs on the
 extracted vco_core, Magic's capacitance extraction with equal fingers merged (`make
 extract`), with the estimated wire loads outside the core that ip/rufwakevco.spice carries;
 the coil, one-shot and buffer are schematics, which is why signoff words each row "met on the
@@ -115,11 +117,11 @@ hot is the slow corner at 85 C; fast and cold is the fast corner at -40 C.
 The sign-off's extraction has no wire resistance. The recorded rc extraction, `make rc-loss`,
 measures it outside CI with the metal's sheet and cut resistance at the bench's temperature,
 typical and maximum, and the pair's gate resistance (design review J1, J2). In run R, `make
-rc-loss` in the work tree of commit 6b6ffcb (the plain core, one fine MIM unit before the
-final trim), the wiring cost Rp 8.2 to 9.1% at 85 C with typical sheets, 9.11% at code 0,
+rc-loss` in the work tree of commit 66417af (the layout of run U), the wiring cost Rp 8.2 to
+9.2% at 85 C with typical sheets, 9.20% at code 0,
 against the architecture's budget of 4.6%: missed after three attempts (doc/failures.md, 40),
-it is the one row of signoff/pending. The least loop gain at slow and 85 C reads 2.703 on the
-c extraction, 2.531 with the wiring at typical sheets and 2.506 at maximum sheets, at least
+it is the one row of signoff/pending. The least loop gain at slow and 85 C reads 2.722 on the
+c extraction, 2.548 with the wiring at typical sheets and 2.520 at maximum sheets, at least
 2.5 on all three (doc/design.md, 4.3).
 
 Four planted faults, each a patch applied to a copy, are caught in run U: a one-shot resistor

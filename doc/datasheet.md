@@ -669,7 +669,7 @@ and hot holds 2.5 with the wiring's resistance as well (doc/failures.md, 32). It
 7 W / (3 L) ohm in salicided poly: 3 um fingers give a quarter of 6 um fingers' (design review
 J2). The larger pair's gates and the plates add capacitance on TP and TN, so the fixed MIM is
 trimmed from the first core's 9 + 3 fine units to 5 + 2, which puts the band back
-(doc/failures.md, 33; doc/design.md, 1.2). Even so the wiring costs Rp 8.2 to 9.1% at 85 C
+(doc/failures.md, 33; doc/design.md, 1.2). Even so the wiring costs Rp 8.2 to 9.2% at 85 C
 (run R), over the architecture's budget (section 14).
 
 **Thick top metal for the coil.** The coil is drawn on TopMetal2, the kit's 3 um top metal at
@@ -698,18 +698,18 @@ doc/design.md and doc/failures.md.
   than the architecture's table, B2, B1 and B0.
 - The least margins are the varactor's thin oxide, 10 mV at fast and cold over 8 mismatch
   samples (1.640 V against 1.65 V) and 16 mV at fast and cold during start-up (1.634 V); the
-  loop gain at slow and hot, 2.722 against 2.5 on the sign-off's extraction (run U) and 2.506
+  loop gain at slow and hot, 2.722 against 2.5 on the sign-off's extraction (run U) and 2.520
   with the wiring's resistance at maximum sheets (run R); and the coverage, 63.0 MHz at the low
   end of the band and 62.4 MHz at the high end (run U). The amplitude-regulation loop of later
   work would widen the first two. The system bench's woken tank sits 10.1 MHz inside code 5's
   range at slow (run U); that is VTUNE's headroom within the written code, not a margin.
 - The wiring's resistance costs more of the tank's Rp than the architecture's budget allows.
   The sign-off extracts capacitance only, so no row of CI sees it; the recorded rc extraction,
-  `make rc-loss`, does. In run R, on the plain core, the wiring cost Rp 8.2 to 9.1% at 85 C
-  with typical sheets, 9.11% at code 0, against the budget of 4.6%: the budget is missed after
+  `make rc-loss`, does. In run R, on the plain core, the wiring cost Rp 8.2 to 9.2% at 85 C
+  with typical sheets, 9.20% at code 0, against the budget of 4.6%: the budget is missed after
   three attempts (doc/failures.md, 40), and signoff/pending holds it as its one row. The loop
-  gain at slow and hot still holds 2.5: 2.703 on the c extraction, 2.531 with the wiring at
-  typical sheets and 2.506 at maximum sheets, all at 85 C (doc/design.md, 4.3).
+  gain at slow and hot still holds 2.5: 2.722 on the c extraction, 2.548 with the wiring at
+  typical sheets and 2.520 at maximum sheets, all at 85 C (doc/design.md, 4.3).
 - The coverage carries an allowance of -3% and +3% on the coil's inductance (section 9), not
   the 6% by which a held-out coil's field-solver model differed from the sizer's: a coil 6%
   below its model misses coverage_low at slow_cmin by 17.0 MHz (commit 6a85fa8, on the layout
@@ -755,8 +755,7 @@ on the project's two configurations; only a last line of SIGNOFF PASS is signed 
   (benches/measure/ci_cost.py).
 - **Runs S and T**: two earlier `.ci/run`s on the same layout, which stopped with "timestep too
   small" (doc/failures.md, 50); no figure here cites them.
-- **Run R**: `make rc-loss` in the work tree of commit 6b6ffcb, the plain core with 5 fixed and
-  3 fine MIM units (the final trim took one fine unit out, 10 fF differential): the core
+- **Run R**: `make rc-loss` in the work tree of commit 66417af, the plain core of run U: the core
   extracted with parasitics "c" and with wire resistance at 85 C (typical and maximum sheets)
   and at -40 C; loopgain at slow and 85 C and tune at slow_cmin and fast_cmax on each
   (doc/design.md, 4.3).

@@ -259,29 +259,35 @@ and fast_cmax (c, typ85), with KLU. Two runs were recorded:
   script: Rp at code 0 706.1 ohm (c), 629.1 (typ85, -10.9%) and 609.0 (max85); least loop
   gain 2.756 (c), 2.519 (typ85), 2.467 (max85). Its gates are 6 um fingers contacted at one
   end (2.65 ohm a side at 85 C).
-- **Run R**, the layout of commit 6b6ffcb (the plain core), in its work tree:
+- **Run R**, the layout of commit 66417af (the plain core, run U's layout), in its work tree:
 
 | figure (slow, 85 C) | c | rc hot, typical | against c | rc hot, maximum | against c |
 |---|---|---|---|---|---|
-| Rp, code 0 at VTUNE 0 (ohm) | 701.3 | 637.4 | -9.11% | 621.0 | -11.45% |
-| Rp, code 7 at VTUNE 0 (ohm) | 527.1 | 483.9 | -8.19% | 469.6 | -10.90% |
-| Rp, code 0 at VTUNE 1.08 V (ohm) | 781.6 | 715.1 | -8.51% | 699.4 | -10.52% |
-| least loop gain, 9 points | 2.703 | 2.531 | -6.37% | 2.506 | -7.31% |
-| f0, code 0 at VTUNE 1.08 V (GHz) | 2.542 | 2.535 | -0.25% | 2.533 | -0.33% |
-TUNE_ROWS
+| Rp, code 0 at VTUNE 0 (ohm) | 708.2 | 643.0 | -9.20% | 626.0 | -11.60% |
+| Rp, code 7 at VTUNE 0 (ohm) | 530.7 | 486.9 | -8.24% | 472.3 | -11.01% |
+| Rp, code 0 at VTUNE 1.08 V (ohm) | 790.3 | 722.4 | -8.59% | 706.2 | -10.64% |
+| least loop gain, 9 points | 2.722 | 2.548 | -6.37% | 2.520 | -7.43% |
+| f0, code 0 at VTUNE 1.08 V (GHz) | 2.556 | 2.550 | -0.25% | 2.548 | -0.33% |
+| f_low at slow_cmin (GHz; rc at -40 C) | 2.287 | 2.287 | -0.01% | | |
+| f_high at fast_cmax (GHz) | 2.512 | 2.518 | +0.23% | | |
+| least overlap at fast_cmax (MHz) | 33.45 | 36.28 | | | |
 
-The loop gain at slow and hot with maximum sheets is 2.506, at least 2.5 as the work order
-asks. The wiring costs Rp 8.2 to 9.1% at 85 C with typical sheets, over the 4.6% budget
+The coverage margins stay 33 MHz or more on both extractions: coverage_low 63.0 and 63.1 MHz
+(slow_cmin), coverage_high 62.4 and 68.3 MHz (fast_cmax), overlap 33.5 and 36.3 MHz.
+
+The loop gain at slow and hot with maximum sheets is 2.520, at least 2.5 as the work order
+asks. The wiring costs Rp 8.2 to 9.2% at 85 C with typical sheets, over the 4.6% budget
 (4.6% before the band group's 0.4%): that budget stays open in signoff/pending. Three
 attempts are recorded in doc/failures.md (40): the plain core (9.1% at code 0), one
 TopMetal2 sheet over the rows (9.3%), and TopMetal1 and TopMetal2 wings beside the pair
-(8.7%, with 6 ohm of Rp lost to their capacitance on the c extraction). Scratch runs on run
-R's typ85 netlist, each moving one group of terminals onto the port (the rest as extracted),
-gave Rp at code 0 646.7 ohm (MIMs), 649.6 (varactors), 652.2 (pair drains) and 655.3 (pair
-gates' wiring) against 637.4; with the gate resistance alone removed, 644.0; with every TP
-and TN wire resistor shorted, 684.6; with every other wire resistor shorted, 645.4. The
-loss is spread over the tank's paths, with the pair's connections the largest part, and no
-single wire dominates.
+(8.7%, with 6 ohm of Rp lost to their capacitance on the c extraction). Scratch runs on the
+typical 85 C netlists of those layouts, each moving one group of terminals onto the port (the
+rest as extracted), gave Rp at code 0 646.7 ohm (MIMs), 649.6 (varactors), 652.2 (pair
+drains) and 655.3 (pair gates' wiring) against 635.7 (attempt 2); and on attempt 1 (commit
+6b6ffcb, one fine MIM unit more than the final core), 644.0 with the gate resistance alone
+removed, 684.6 with every TP and TN wire resistor shorted and 645.4 with every other wire
+resistor shorted, against 637.4. The loss is spread over the tank's paths, with the pair's
+connections the largest part, and no single wire dominates.
 
 ### 4.4 Current density (design review K12)
 
@@ -320,7 +326,9 @@ summed run time, one thread a run, from its folders' timestamps (benches/measure
 a run from its run.log.cmd to its run.log, a command bench from its folder's first to last
 file, a fault whole). Its core-minutes are its share of the runs' time times run U's CPU
 time, so the build, DRC, LVS, extraction and the tests, which have no folder, are spread over
-the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight cores.
+the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight cores. Run V, the same
+circuits with the model's defaults refitted, took 104.8 core-minutes while run R's rc runs
+shared the machine.
 
 | bench | runs | run time (s) | share | core-minutes |
 |---|---|---|---|---|

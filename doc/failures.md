@@ -262,13 +262,13 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
 
 40. **Three attempts left the wiring loss near 9% of Rp** (budget 4.6%, typical sheets, 85 C;
     design notes, 4.3). Attempt 1, the plain core with the gate resistance a quarter: 9.1% at
-    code 0. Attempt 2, TopMetal2 joined into one 29.5 um sheet from the varactor to row 6:
-    9.3%. Attempt 3, TopMetal1 and TopMetal2 wings 29.5 um wide beside the pair: 8.7%, with
-    6 ohm of Rp lost on the c extraction to the wings' capacitance. Cause, from scratch runs
-    that moved one group of terminals onto the port: the pair's drains (2.6%) and gates
-    (3.1%), the varactors (2.2%) and the MIMs (1.7%) each cost some of it, with the paths
-    shared; no wire dominates. Attempts 2 and 3 were taken out; the budget stays open in
-    signoff/pending.
+    code 0 (9.2% after the final trim, run R). Attempt 2, TopMetal2 joined into one 29.5 um
+    sheet from the varactor to row 6: 9.3%. Attempt 3, TopMetal1 and TopMetal2 wings 29.5 um
+    wide beside the pair: 8.7%, with 6 ohm of Rp lost on the c extraction to the wings'
+    capacitance. Cause, from scratch runs that moved one group of terminals onto the port:
+    the pair's drains (2.6%) and gates (3.1%), the varactors (2.2%) and the MIMs (1.7%) each
+    cost some of it, with the paths shared; no wire dominates. Attempts 2 and 3 were taken
+    out; the budget stays open in signoff/pending.
 
 41. **The benches that start at the operating point read NBIAS about 3 mV high** (design
     review J8). As the tank grows, NBIAS's mean rises 2.8 to 2.9 mV, and the 1 us filter cannot
