@@ -641,8 +641,9 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
   defaults refitted at tt on them, docs), with an empty HOME, while run R's rc tune runs shared
   the machine: both configurations SIGNOFF PASS, 214 tests passed, 1100 s and 104.8
   core-minutes; every row's values equal to run U's.
-- **Run W**: ``.ci/run`` on a clean clone of the final commit, the same way (the closing
-  note gives its times).
+- **Run W**: ``.ci/run`` on a clean clone of commit 31cdd66, alone on the machine, with an
+  empty HOME: both configurations SIGNOFF PASS (848 s and 70 s), 881 s, 100.2 core-minutes,
+  214 tests passed; every row's values equal to run U's.
 - **Run K**: ``make crossings`` with its six corner crossings left out (``CROSSINGS=``), on
   the final layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
 - **Scratch**: single-bench runs of the helpers and of the layout work, named in each row with
