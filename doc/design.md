@@ -328,7 +328,7 @@ file, a fault whole). Its core-minutes are its share of the runs' time times run
 time, so the build, DRC, LVS, extraction and the tests, which have no folder, are spread over
 the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight cores. Run V, the same
 circuits with the model's defaults refitted, took 104.8 core-minutes while run R's rc runs
-shared the machine.
+shared the machine; run W, the final commit alone on the machine, 881 s and 100.2.
 
 | bench | runs | run time (s) | share | core-minutes |
 |---|---|---|---|---|
