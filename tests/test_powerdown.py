@@ -75,17 +75,11 @@ def test_cut_mid_line_fails(tmp_path):
     assert "cut short" in r.stderr
 
 
-def test_without_its_end_line_fails(tmp_path):
+@pytest.mark.parametrize("old, new", [("# end 20u\n", ""),          # without its end line
+                                      ("# end 20u", "# end 30u")])  # ending before the stop
+def test_short_file_fails(tmp_path, old, new):
     folder = case(tmp_path)
-    edit(folder, "pd_ibias_on.txt", "# end 20u\n", "")
-    r, figs = run(folder)
-    assert refused(r, figs), r.stdout
-    assert "cut short" in r.stderr
-
-
-def test_ending_before_the_stop_fails(tmp_path):
-    folder = case(tmp_path)
-    edit(folder, "pd_ibias_on.txt", "# end 20u", "# end 30u")
+    edit(folder, "pd_ibias_on.txt", old, new)
     r, figs = run(folder)
     assert refused(r, figs), r.stdout
     assert "cut short" in r.stderr
