@@ -7,7 +7,7 @@ reason for none, and the test or run that covers it with its result. The first r
 the plan (R1 to R12) and the second review its cases 1 to 3. The review of run A covers F1
 to F6, the review of the work orders D1 to D5, the review of the drawn core and the
 whole circuit G1 to G9 (section 7), and the review of the redrawn core J1 to J13 with the
-review of the work orders K10 to K12 (section 8). Severity is read from the failing case: high where a row
+review of the work orders K10 to K13 (section 8). Severity is read from the failing case: high where a row
 of the specification or the chip's safety would be missed or wrongly passed, medium where a
 figure or margin would be wrong or unproven, and low for presentation, hygiene or a small
 figure. G1 to G9, J1 to J13 and K10 to K12 keep the severities their reviews gave them.
@@ -621,8 +621,8 @@ waveforms, and by rerunning benches at single corners. Each result names the run
      - doc/img/layout.png from ``make layout`` at commit a7e6ae2 (the layout of ae5e9d7),
        520 x 900 pixels, the four groups boxed and named
 
-8. Review of the redrawn core (J1 to J13) and of the work orders (K10 to K12)
-============================================================================
+8. Review of the redrawn core (J1 to J13) and of the work orders (K10 to K13)
+=============================================================================
 
 Runs of this section, besides run R and run H (doc/design.md, 4.3):
 
@@ -827,3 +827,10 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
      - doc/design.md, 4.4
      - no strip within a factor of two of its limit; the highest ratio 0.50 (the tail's 1.2
        um TAIL bus at 1.2 mA)
+   * - K13
+     - high
+     - The documents put the oxide's worst at fast and cold, VTUNE's DC current at nil, and
+       one inverter on EN and B
+     - reworded
+     - none: documents only
+     - open in signoff/pending: the oxide near 27 C

@@ -26,5 +26,5 @@ source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay  {*}$outside -max 3.0  $inputs                  ;# clock to Q, wire, margin
 set_input_delay  {*}$outside -min 0.1  $inputs                  ;# fastest clock to Q
-set_output_delay {*}$outside -max 10.0 $outputs                 ;# macro's inverters, settling
+set_output_delay {*}$outside -max 10.0 $outputs                 ;# inverters ahead of the macro, settling
 set_output_delay {*}$outside -min 0.0  $outputs                 ;# no register captures them

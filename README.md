@@ -40,7 +40,8 @@ curves, the start-up, the coil, the layout, the model, the controller and the li
  IBIAS ---> vco_tail ---+  mirror 1:16 + 1 unit a bank unit, RC-filtered gate, bypass, boost --NBIAS--> vco_buf
  EN ------> vco_oneshot --BOOST--> vco_tail   (~70 ns pulse after EN rises; re-armed when EN falls)
 
- clk rst_n en_req band_wr band[2:0] --> vco_ctrl --> en, b[2:0] (to EN, B2..B0 through inverters), ready
+ clk rst_n en_req band_wr band[2:0] --> vco_ctrl --> en, b[2:0], ready
+   en, b[2:0] to EN, B2..B0, sense kept; the benches drive each through a kit inverter fed the complement
 ```
 vco_core = pair + tail + var + bank, the drawn and extracted cell. rufwakevco = vco_core +
 vco_coil + vco_oneshot + vco_buf, with each varactor's n-well junction beside the core.
@@ -85,7 +86,7 @@ corners where it is judged. The datasheet's section 5 gives every corner.
 | startup_mismatch: 8 fixed-seed samples (ns) | <= 300 | 24.7 | tt, sample 8 | met, extracted core | U |
 | buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 753 | slow | met, extracted core | U |
 | power: after the one-shot, higher end code (mW) | <= 7.2 | 3.53 | tt | met, extracted core | U |
-| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.225 | fast, fast_cmax | met, extracted core | U |
+| powerdown: EN low, IBIAS 0, VTUNE 1.08 V (uA) | <= 2 | 0.225 | fast, fast_cmax | met, extracted core | U |
 | model: model against transistors, VTUNE 0.54 V, codes 3 and 4 (%) | <= 0.5 | 0.076 | tt | met, model against extracted core | U |
 | logic_bench: failed checks around the model (count) | 0 | 0 of 1765 | tt | met, RTL with the model | U |
 | logic_reset: cycles with an unknown output after reset (count) | 0 | 0 of 401 | tt | met, RTL | U |
@@ -96,7 +97,9 @@ corners where it is judged. The datasheet's section 5 gives every corner.
 | startup_fast (stretch) (ns) | <= 150 | 24.3 | tt | met, extracted core | U |
 
 The project's own rows hold the design reviews' findings (doc/design_review.rst). Slow and
-hot is the slow corner at 85 C; fast and cold is the fast corner at -40 C.
+hot is the slow corner at 85 C; fast and cold is the fast corner at -40 C. The oxide rows run
+at 85 C and -40 C; the varactor's oxide peaks near 27 C at the fast process and 1.32 V, where
+it exceeds 1.65 V during start-up over mismatch samples (the datasheet's section 13).
 
 | row | limit | worst figure | where | run |
 |---|---|---|---|---|
@@ -118,18 +121,18 @@ The sign-off's extraction has no wire resistance. The recorded rc extraction, `m
 measures it outside CI with the metal's sheet and cut resistance at the bench's temperature,
 typical and maximum, and the pair's gate resistance (design review J1, J2). In run R, `make
 rc-loss` in the work tree of commit 66417af (the layout of run U), the wiring cost Rp 8.2 to
-9.2% at 85 C with typical sheets, 9.20% at code 0,
-against the architecture's budget of 4.6%: missed after three attempts (doc/failures.md, 40),
-it is the one row of signoff/pending. The least loop gain at slow and 85 C reads 2.722 on the
-c extraction, 2.548 with the wiring at typical sheets and 2.520 at maximum sheets, at least
-2.5 on all three (doc/design.md, 4.3).
+9.2% at 85 C with typical sheets, 9.20% at code 0, against the architecture's budget of
+4.6%: missed after three attempts (doc/failures.md, 40), it is a row of signoff/pending. The
+least loop gain at slow and 85 C reads 2.722 on the c extraction, 2.548 with the wiring at
+typical sheets and 2.520 at maximum sheets, at least 2.5 on all three (doc/design.md, 4.3).
 
 Four planted faults, each a patch applied to a copy, are caught in run U: a one-shot resistor
 returned to VDD (by powerdown, 12.67 uA at fast), vco_ctrl loading band without band_wr (by
 logic_bench, 20 failures), B2's units wired to B1 (by model_overlap, -123.9 MHz, while the
-model bench still reads 0.186%), and a pair gate wired to the wrong side (by LVS). One thing
-is pending: signoff/pending holds one row, `budget:wiring_loss`, the wiring budget above; it is
-not a row of signoff, since the sign-off's extraction is capacitance-only.
+model bench still reads 0.186%), and a pair gate wired to the wrong side (by LVS).
+signoff/pending holds two rows, neither a row of signoff: `budget:wiring_loss`, the wiring
+budget above, which the sign-off's capacitance-only extraction cannot see; and
+`review:oxide_varactor_27c`, the varactor's oxide near 27 C above, which no row runs.
 
 ![Each bank code's range over VTUNE 0 to 1.08 V at the five corners](doc/img/tuning.png)
 

@@ -25,7 +25,8 @@ the figures of run U on the extracted layout (section 5):
 - a tail current that follows the bank code, which holds the loop gain and the swing nearly
   flat across the band;
 - a differential source-follower buffer for a mixer's LO port of 200 fF per side;
-- a power-down current of at most 0.23 uA, with every current path cut by stacked footers;
+- a power-down current of at most 0.23 uA with VTUNE at 1.08 V, with every current path cut
+  by stacked footers; at lower VTUNE the varactors' gate leakage adds to it (section 7);
 - a coil from the project's own spiral sizer, a core drawn by hand in a script, each half of
   its matched groups the mirror image of the other, and signed off extracted, an event-free
   Verilog-A model, and a small SystemVerilog controller, vco_ctrl.
@@ -49,7 +50,8 @@ and the bank; the coil, the one-shot and the buffer sit beside it in the macro, 
  IBIAS ---> vco_tail ---+  mirror 1:16 + 1 unit a bank unit, RC-filtered gate, bypass, boost --NBIAS--> vco_buf
  EN ------> vco_oneshot --BOOST--> vco_tail   (~72 ns pulse after EN rises; re-armed when EN falls)
 
- clk rst_n en_req band_wr band[2:0] --> vco_ctrl --> en, b[2:0] (to EN, B2..B0 through inverters), ready
+ clk rst_n en_req band_wr band[2:0] --> vco_ctrl --> en, b[2:0], ready
+   en, b[2:0] to EN, B2..B0, sense kept; the benches drive each through a kit inverter fed the complement
 ```
 
 ## 3. Pins
@@ -67,7 +69,7 @@ U's fit at tt (section 6.1).
 | VSS | ground | 0 V | also the substrate |
 | EN | input, CMOS | 0 / VDD | high: run. Low: power-down, every current path cut by stacked footers. A low of 31 ns or more re-arms the one-shot; vco_ctrl keeps EN low for at least 2 cycles (62.5 ns). The benches drive it through a kit inverter (sg13g2_inv_1) |
 | B2 B1 B0 | input, CMOS | 0 / VDD | bank code; code 0 is the highest band, and each step is about 26 to 48 MHz lower. Each bank unit switched in also adds one 50 uA unit to the tail. The benches drive each bit through a kit inverter |
-| VTUNE | input, analog | 0 to 1.08 V | no DC current; the frequency rises with VTUNE: a mean gain of 59 to 142 MHz/V over a code's range, locally up to about 305 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
+| VTUNE | input, analog | 0 to 1.08 V | the varactors' gate leakage flows out of the pin, most at VTUNE 0 and at the fast corner (section 6.3); the frequency rises with VTUNE: a mean gain of 59 to 142 MHz/V over a code's range, locally up to about 305 MHz/V near 0.8 V (section 6.1). Drive it from a loop filter with at least 10 pF to VSS at the pin (section 6.3) |
 | IBIAS | input, current | 50 uA into the pin | from the receiver's bias generator, drawn from VDD; settled no later than EN rises. It must be off while EN is low: the power-down figures hold with IBIAS at 0 A. If it is left on, the macro sinks it to VSS through a 2 um switch and holds every bias node low: the pin sits at 16.7 to 20.1 mV and no node of the macro rises above VDD, but the 50 uA flows from the supply (section 7; powerdown bench, case 2) |
 | OUTP, OUTN | output | DC 0.38 to 0.73 V | LO outputs into the mixer's port, 200 fF per side (buffer bench, both end codes, five corners) |
 
@@ -129,7 +131,7 @@ and 2 ps steps (tt, code 0; doc/failures.md, 48).
 | startup: EN to envelope within +-10%, worse end code (ns) | <= 300 | 24.3 | 46.6 | 21.0 | 40.0 | 23.7 |
 | buffer_swing: differential, 200 fF per side (mVpp) | >= 300 | 888 | 753 | 836 | 834 | 818 |
 | power: after the one-shot, higher end code (mW) | <= 7.2 | 3.53 | | | | |
-| powerdown: EN low, IBIAS 0 (uA) | <= 2 | 0.0037 | 0.00014 | 0.225 | 0.00014 | 0.225 |
+| powerdown: EN low, IBIAS 0, VTUNE 1.08 V (uA) | <= 2 | 0.0037 | 0.00014 | 0.225 | 0.00014 | 0.225 |
 | phase_noise (stretch): Leeson ESTIMATE, mid-tune (dBc/Hz) | <= -110 | -119.1 | -119.3 | -117.6 | -119.8 | -117.5 |
 | startup_fast (stretch) (ns) | <= 150 | 24.3 | | | | |
 
@@ -141,7 +143,9 @@ run U.
 
 Mismatch is simulated with the kit's fixed-seed samples. Over 8 samples at tt the start-up
 time was 23.4 to 24.7 ns, and over 4 samples at slow 44.5 to 48.3 ns; over 8 samples at fast
-and cold the varactor's oxide reached at most 1.640 V against its 1.65 V (run U).
+and cold (-40 C) the varactor's oxide reached at most 1.640 V against its 1.65 V (run U). That
+is not its worst over the operating range: at the fast process and 1.32 V it is highest near
+27 C, where over mismatch samples it exceeds 1.65 V during start-up (section 13).
 
 The project's own rows hold the design reviews' findings (doc/design_review.rst). The
 following table gives them at the five corners (run U, extracted layout). Slow and hot is the
@@ -162,16 +166,17 @@ slow corner at 85 C; fast and cold is the fast corner at -40 C.
 | model_overlap: the model's least overlap (D3) (MHz) | >= 0 | 67.4 | | | | | |
 
 The whole circuit was run with its logic. In the system bench (benches/system.sp), vco_ctrl
-in d_cosim drives the extracted macro through kit inverters: after reset it writes code 5,
-raises en_req, and the bench checks b, EN's delay after reset, the tank's frequency inside
-code 5's range, and its settling before ready, with VTUNE at 0.81 V behind the 10 kOhm and
-10 pF section. After the wake-up, in the same transient, a switch bypasses the loop filter
-and VTUNE steps to 0 and then to 1.08 V, which measures code 5's range in the bench's own run
-(design review G8). The bench runs at the analog benches' trtol of 7 (xtrtol; doc/failures.md,
-47). The following table gives its figures at the five corners (run U); the times are from EN
-rising, except EN's own, which is from the reset's release. VTUNE's headroom is the woken
-frequency's distance to the nearer end of code 5's range: it says how far VTUNE may move
-within the written code, and is not a margin of any row (design review J9).
+in d_cosim drives the extracted macro's EN and B2..B0 with their sense kept, each through a
+kit inverter fed the complement: after reset it writes code 5, raises en_req, and the bench
+checks b, EN's delay after reset, the tank's frequency inside code 5's range, and its
+settling before ready, with VTUNE at 0.81 V behind the 10 kOhm and 10 pF section. After the
+wake-up, in the same transient, a switch bypasses the loop filter and VTUNE steps to 0 and
+then to 1.08 V, which measures code 5's range in the bench's own run (design review G8). The
+bench runs at the analog benches' trtol of 7 (xtrtol; doc/failures.md, 47). The following
+table gives its figures at the five corners (run U); the times are from EN rising, except
+EN's own, which is from the reset's release. VTUNE's headroom is the woken frequency's
+distance to the nearer end of code 5's range: it says how far VTUNE may move within the
+written code, and is not a margin of any row (design review J9).
 
 | figure | tt | slow | fast | slow_cmin | fast_cmax |
 |---|---|---|---|---|---|
@@ -281,8 +286,13 @@ quiet regulator, and a loop bandwidth that tracks what the regulator leaves.
 The benches drive VTUNE through 10 kOhm in series and 10 pF to VSS at the pin, and that is the
 recommended last section of the loop filter. The varactors couple the tank's common mode into
 the pin: behind this section the ripple on VTUNE stays at or under 2.8 mVpp at every corner
-(run U, tune bench, extracted layout), and a bare high-impedance node would carry more. The
-pin draws no DC current.
+(run U, tune bench, extracted layout), and a bare high-impedance node would carry more.
+
+The pin carries a DC current. The varactors' gates sit at VTUNE under channels that the coil
+holds at VDD, and their gate leakage flows out of the pin, with EN high or low, most at VTUNE
+0 and at the fast corner. A loop that holds its filter's voltage through the receiver's sleep
+sees it as droop: it charges the filter towards VDD. The benches drive VTUNE from a source
+and print no figure for the pin's current.
 
 The rest of the filter is the integrator's. As an example, not simulated here, a charge pump
 of 100 uA with the classic second-order filter (R in series with C1, C2 in shunt) gives a
@@ -359,7 +369,9 @@ With EN low the supply current is at most 0.225 uA, at the fast corner (85 C, 1.
 it is 3.7 nA (run U, powerdown bench, extracted layout, IBIAS off, code 7, VTUNE 1.08 V). The
 bench's copy of the macro built from the blocks' schematics, 0.237 uA at the fast corner,
 splits it: the buffer's sinks carry 91 nA, the pair 69 nA, the tail 28 nA, the bank 26 nA and
-the one-shot 24 nA.
+the one-shot 24 nA. The bench holds VTUNE at 1.08 V, the top of its range, where the
+varactors' gates leak least. At lower VTUNE their gate leakage adds to the supply current and
+leaves the macro through the VTUNE pin (section 6.3); the bench does not run VTUNE 0.
 
 The reference current must be off while EN is low: the receiver's bias generator sleeps with
 the VCO, and the power-down figures above are taken with IBIAS at 0 A. It may wake ahead of
@@ -616,8 +628,8 @@ vco_ctrl goes through the kit's stock OpenROAD flow (flow/run.sh, platform ihp-s
 its SystemVerilog, with a 31.25 ns clock, the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty of the kit's standard cells as the flow's two corners, and a 5% derate on cells and
 nets. The inputs are budgeted as coming from the receiver's registers on the same clock, and
-the outputs as driving the macro's inverters. After routing the script times the design at
-each corner alone, with the flow's parasitics. The following table gives its figures (run
+the outputs as driving the kit inverters ahead of the macro's pins. After routing the script
+times the design at each corner alone, with the flow's parasitics. The following table gives its figures (run
 U's flow bench, which runs flow/run.sh; `make flow` on commit c42ad10, with the same
 rtl/vco_ctrl.sv and flow scripts, gave the same, and the flip-flop count and the die's sides
 are from that run).
@@ -652,10 +664,16 @@ device and its footer under it. The swing is capped by the oxide, not by the sup
 varactor's gate can sit at VTUNE = 0 while its channel swings to VDD plus half the
 differential amplitude, so at the fast corner (1.32 V) the differential peak must stay under
 about 0.66 V, boost included. The tail current is sized to this, and it grows with the bank
-code only as fast as the tank's parallel resistance falls. The largest oxide voltages are
-1.623 V on the varactor during start-up at fast, 1.634 V during start-up at fast and cold, and
-1.640 V over 8 mismatch samples at fast and cold (run U). An amplitude-regulation loop, the
-specification's later work, would widen this margin.
+code only as fast as the tank's parallel resistance falls. The oxide rows run the fast
+process at 85 C and -40 C, and there the largest oxide voltages on the varactor are 1.623 V
+during start-up at fast (85 C), 1.634 V during start-up at fast and cold, and 1.640 V over 8
+mismatch samples at fast and cold (run U). These are not the worst over the operating range.
+The coil's series R is a quadratic in temperature with its least value at 27 C (the Q-12
+bound, section 9), so at the fast process and 1.32 V the swing, and with it the varactor's
+oxide voltage at VTUNE 0, is highest near 27 C, between the two temperatures that the rows
+run. There, during start-up, it reaches the 1.65 V rating with nominal devices and exceeds it
+over mismatch samples (failing; signoff/pending). An amplitude-regulation loop, the
+specification's later work, would lower the swing and restore the margin.
 
 **Wiring loss in the kit's metal stack.** At 2.4 GHz a small series resistance behind the
 tank's capacitance costs a large share of its parallel resistance, and the kit's lower
@@ -696,20 +714,25 @@ doc/design.md and doc/failures.md.
   50 uA unit for each bank unit, not 1.5 mA; the pair is 288 um wide at gm/ID 22; the boost
   leg adds 6%; and the bank has 5 fixed and 2 fine MIM units. vco_tail has three more ports
   than the architecture's table, B2, B1 and B0.
-- The least margins are the varactor's thin oxide, 10 mV at fast and cold over 8 mismatch
-  samples (1.640 V against 1.65 V) and 16 mV at fast and cold during start-up (1.634 V); the
-  loop gain at slow and hot, 2.722 against 2.5 on the sign-off's extraction (run U) and 2.520
-  with the wiring's resistance at maximum sheets (run R); and the coverage, 63.0 MHz at the low
-  end of the band and 62.4 MHz at the high end (run U). The amplitude-regulation loop of later
-  work would widen the first two. The system bench's woken tank sits 10.1 MHz inside code 5's
-  range at slow (run U); that is VTUNE's headroom within the written code, not a margin.
+- The varactor's oxide peaks near 27 C at the fast process and 1.32 V: during start-up it
+  reaches 1.65 V with nominal devices and exceeds it over mismatch samples (section 13;
+  signoff/pending). Its rows run at 85 C and -40 C only, where its least margins are 10 mV
+  over 8 mismatch samples (1.640 V) and 16 mV during start-up (1.634 V), both at fast and cold
+  (run U).
+- The other least margins are the loop gain at slow and hot, 2.722 against 2.5 on the
+  sign-off's extraction (run U) and 2.520 with the wiring's resistance at maximum sheets (run
+  R), and the coverage, 63.0 MHz at the low end of the band and 62.4 MHz at the high end (run
+  U). The amplitude-regulation loop of later work would lower the swing, which restores the
+  oxide's margin, and widen the loop gain's. The system bench's woken tank sits 10.1 MHz inside
+  code 5's range at slow (run U); that is VTUNE's headroom within the written code, not a
+  margin.
 - The wiring's resistance costs more of the tank's Rp than the architecture's budget allows.
   The sign-off extracts capacitance only, so no row of CI sees it; the recorded rc extraction,
   `make rc-loss`, does. In run R, on the plain core, the wiring cost Rp 8.2 to 9.2% at 85 C
   with typical sheets, 9.20% at code 0, against the budget of 4.6%: the budget is missed after
-  three attempts (doc/failures.md, 40), and signoff/pending holds it as its one row. The loop
-  gain at slow and hot still holds 2.5: 2.722 on the c extraction, 2.548 with the wiring at
-  typical sheets and 2.520 at maximum sheets, all at 85 C (doc/design.md, 4.3).
+  three attempts (doc/failures.md, 40), and signoff/pending holds it. The loop gain at slow
+  and hot still holds 2.5: 2.722 on the c extraction, 2.548 with the wiring at typical sheets
+  and 2.520 at maximum sheets, all at 85 C (doc/design.md, 4.3).
 - The coverage carries an allowance of -3% and +3% on the coil's inductance (section 9), not
   the 6% by which a held-out coil's field-solver model differed from the sizer's: a coil 6%
   below its model misses coverage_low at slow_cmin by 17.0 MHz (commit 6a85fa8, on the layout

@@ -156,11 +156,12 @@ rhigh's +-25% and -2300 ppm/K would spread 70 ns to 41 to 111 ns with the MIM's 
 ## 3. Loop gain against oxide (design review F2, F3)
 
 The loop gain must be at least 2.5 at every corner and at slow and hot. The oxide limit (the
-kit's |VGS| <= 1.65 V, process specification 2.1 and 2.2) binds at fast and cold, where the
-swing is largest. Attempts 1 and 2 were scratch runs on the schematic (loopgain.sp at slow and
-85 C, tune.sp at fast and -40 C). Attempt 3's figures come from run B of
-doc/design_review.rst, on the extracted core (loop_gain_slow_hot, oxide_varactor_fast_cold,
-oxide_varactor_mismatch):
+kit's |VGS| <= 1.65 V, process specification 2.1 and 2.2) binds at the fast process and
+1.32 V, where the swing is largest: more at -40 C than at 85 C, and more still near 27 C,
+where the coil's series R is least (the datasheet's section 13). Attempts 1 and 2 were
+scratch runs on the schematic (loopgain.sp at slow and 85 C, tune.sp at fast and -40 C).
+Attempt 3's figures come from run B of doc/design_review.rst, on the extracted core
+(loop_gain_slow_hot, oxide_varactor_fast_cold, oxide_varactor_mismatch):
 
 | attempt | tail units by code | least loop gain, slow 85 C | varactor oxide, fast -40 C |
 |---|---|---|---|
