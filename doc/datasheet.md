@@ -291,7 +291,7 @@ the pin: behind this section the ripple on VTUNE stays at or under 2.8 mVpp at e
 The pin carries a DC current. The varactors' gates sit at VTUNE under channels that the coil
 holds at VDD, and their gate leakage flows out of the pin, with EN high or low, most at VTUNE
 0 and at the fast corner. A loop that holds its filter's voltage through the receiver's sleep
-sees it as droop: it charges the filter towards VDD. The benches drive VTUNE from a source
+sees it as drift: it charges the filter towards VDD. The benches drive VTUNE from a source
 and print no figure for the pin's current.
 
 The rest of the filter is the integrator's. As an example, not simulated here, a charge pump
@@ -629,10 +629,10 @@ its SystemVerilog, with a 31.25 ns clock, the slow (1.08 V, 125 C) and fast (1.3
 Liberty of the kit's standard cells as the flow's two corners, and a 5% derate on cells and
 nets. The inputs are budgeted as coming from the receiver's registers on the same clock, and
 the outputs as driving the kit inverters ahead of the macro's pins. After routing the script
-times the design at each corner alone, with the flow's parasitics. The following table gives its figures (run
-U's flow bench, which runs flow/run.sh; `make flow` on commit c42ad10, with the same
-rtl/vco_ctrl.sv and flow scripts, gave the same, and the flip-flop count and the die's sides
-are from that run).
+times the design at each corner alone, with the flow's parasitics. The following table gives
+its figures (run U's flow bench, which runs flow/run.sh; `make flow` on commit c42ad10, with
+the same rtl/vco_ctrl.sv and flow scripts, gave the same, and the flip-flop count and the
+die's sides are from that run).
 
 | figure | value |
 |---|---|
