@@ -353,6 +353,14 @@ shared the machine; run W, the final commit alone on the machine, 881 s and 100.
 | vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 |
 | all runs | 81 | 6012 | 100% | 100.7 |
 
+Runs Y and Z, `.ci/run` on clean clones of commits d747019 and 6f25aa8 (documents, comments
+and one test changed since run W; no circuit or bench), each alone on a later host with an
+empty HOME, were green at 1278 s and 152.4 core-minutes (Y, over the 150) and 1258 s and
+145.8 (Z). In run Z the runs' summed time was 8587 s against run U's 6012 s, 1.43 times,
+with each bench's share within 1.1 points of run U's: the host, not the design, set the cost.
+On such a host the margin left for the regulation loop and the band is 4 core-minutes, not
+49.
+
 What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
 100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
 on 7cecfb8, CPU a run at tt before and after):
