@@ -322,36 +322,36 @@ No strip is within a factor of two of its limit.
 Run U, the final `.ci/run` of this step on a clean clone with an empty HOME on 8 cores, took
 878 s of signoff and 100.7 core-minutes of CPU (user plus sys, which .ci/run prints): within
 the work order's 110, which leaves 25 for the regulation loop and 15 for the band inside the
-150 of CI's budget (and 9 to spare). The table gives each bench's runs in run U and their
-summed run time, one thread a run, from its folders' timestamps (benches/measure/ci_cost.py:
-a run from its run.log.cmd to its run.log, a command bench from its folder's first to last
-file, a fault whole). Its core-minutes are its share of the runs' time times run U's CPU
-time, so the build, DRC, LVS, extraction and the tests, which have no folder, are spread over
-the benches; the runs' time, 6012 s, includes the waiting of ten runs on eight cores. Run V, the same
-circuits with the model's defaults refitted, took 104.8 core-minutes while run R's rc runs
+150 of CI's budget (and 9 to spare). The table gives each bench's runs in run U and in run
+Z, the last clean clone (below), and their summed run time, one thread a run, from its
+folders' timestamps (benches/measure/ci_cost.py: a run from its run.log.cmd to its run.log,
+a command bench from its folder's first to last file, a fault whole). Its core-minutes are
+its share of the runs' time times that run's CPU time, so the build, DRC, LVS, extraction and
+the tests, which have no folder, are spread over the benches; run U's runs' time, 6012 s,
+includes the waiting of ten runs on eight cores. Run V, the same circuits with the model's defaults refitted, took 104.8 core-minutes while run R's rc runs
 shared the machine; run W, the final commit alone on the machine, 881 s and 100.2.
 
-| bench | runs | run time (s) | share | core-minutes |
-|---|---|---|---|---|
-| rufwakevco: startup | 18 | 2655 | 44.2% | 44.5 |
-| rufwakevco: startup_reenable | 5 | 858 | 14.3% | 14.4 |
-| rufwakevco: tune | 5 | 837 | 13.9% | 14.0 |
-| rufwakevco: system | 5 | 468 | 7.8% | 7.8 |
-| rufwakevco: oxide | 14 | 394 | 6.6% | 6.6 |
-| rufwakevco: noise | 5 | 161 | 2.7% | 2.7 |
-| rufwakevco: buffer | 5 | 138 | 2.3% | 2.3 |
-| vco_core: core_loopgain | 5 | 108 | 1.8% | 1.8 |
-| rufwakevco: flow | 1 | 71 | 1.2% | 1.2 |
-| rufwakevco: fault vco_ctrl_band_without_wr | 1 | 67 | 1.1% | 1.1 |
-| rufwakevco: model | 1 | 61 | 1.0% | 1.0 |
-| rufwakevco: fault bank_b2_on_b1 | 1 | 51 | 0.8% | 0.8 |
-| rufwakevco: loopgain | 6 | 34 | 0.6% | 0.6 |
-| rufwakevco: power | 1 | 32 | 0.5% | 0.5 |
-| rufwakevco: logic | 1 | 30 | 0.5% | 0.5 |
-| rufwakevco: powerdown | 5 | 25 | 0.4% | 0.4 |
-| rufwakevco: fault oneshot_rc_from_vdd | 1 | 16 | 0.3% | 0.3 |
-| vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 |
-| all runs | 81 | 6012 | 100% | 100.7 |
+| bench | runs | run U: run time (s) | share | core-minutes | run Z: run time (s) | share | core-minutes |
+|---|---|---|---|---|---|---|---|
+| rufwakevco: startup | 18 | 2655 | 44.2% | 44.5 | 3816 | 44.4% | 64.8 |
+| rufwakevco: startup_reenable | 5 | 858 | 14.3% | 14.4 | 1213 | 14.1% | 20.6 |
+| rufwakevco: tune | 5 | 837 | 13.9% | 14.0 | 1286 | 15.0% | 21.8 |
+| rufwakevco: system | 5 | 468 | 7.8% | 7.8 | 663 | 7.7% | 11.3 |
+| rufwakevco: oxide | 14 | 394 | 6.6% | 6.6 | 540 | 6.3% | 9.2 |
+| rufwakevco: noise | 5 | 161 | 2.7% | 2.7 | 225 | 2.6% | 3.8 |
+| rufwakevco: buffer | 5 | 138 | 2.3% | 2.3 | 218 | 2.5% | 3.7 |
+| vco_core: core_loopgain | 5 | 108 | 1.8% | 1.8 | 126 | 1.5% | 2.1 |
+| rufwakevco: flow | 1 | 71 | 1.2% | 1.2 | 88 | 1.0% | 1.5 |
+| rufwakevco: fault vco_ctrl_band_without_wr | 1 | 67 | 1.1% | 1.1 | 46 | 0.5% | 0.8 |
+| rufwakevco: model | 1 | 61 | 1.0% | 1.0 | 88 | 1.0% | 1.5 |
+| rufwakevco: fault bank_b2_on_b1 | 1 | 51 | 0.8% | 0.8 | 89 | 1.0% | 1.5 |
+| rufwakevco: loopgain | 6 | 34 | 0.6% | 0.6 | 44 | 0.5% | 0.7 |
+| rufwakevco: power | 1 | 32 | 0.5% | 0.5 | 43 | 0.5% | 0.7 |
+| rufwakevco: logic | 1 | 30 | 0.5% | 0.5 | 39 | 0.5% | 0.7 |
+| rufwakevco: powerdown | 5 | 25 | 0.4% | 0.4 | 28 | 0.3% | 0.5 |
+| rufwakevco: fault oneshot_rc_from_vdd | 1 | 16 | 0.3% | 0.3 | 27 | 0.3% | 0.5 |
+| vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 | 6 | 0.1% | 0.1 |
+| all runs | 81 | 6012 | 100% | 100.7 | 8587 | 100% | 145.8 |
 
 Runs Y and Z, `.ci/run` on clean clones of commits d747019 and 6f25aa8 (documents, comments
 and one test changed since run W; no circuit or bench), each alone on a later host with an
