@@ -328,8 +328,9 @@ folders' timestamps (benches/measure/ci_cost.py: a run from its run.log.cmd to i
 a command bench from its folder's first to last file, a fault whole). Its core-minutes are
 its share of the runs' time times that run's CPU time, so the build, DRC, LVS, extraction and
 the tests, which have no folder, are spread over the benches; run U's runs' time, 6012 s,
-includes the waiting of ten runs on eight cores. Run V, the same circuits with the model's defaults refitted, took 104.8 core-minutes while run R's rc runs
-shared the machine; run W, the final commit alone on the machine, 881 s and 100.2.
+includes the waiting of ten runs on eight cores. Run V, the same circuits with the model's
+defaults refitted, took 104.8 core-minutes while run R's rc runs shared the machine; run W,
+the final commit alone on the machine, 881 s and 100.2.
 
 | bench | runs | run U: run time (s) | share | core-minutes | run Z: run time (s) | share | core-minutes |
 |---|---|---|---|---|---|---|---|
@@ -358,8 +359,8 @@ and one test changed since run W; no circuit or bench), each alone on a later ho
 empty HOME, were green at 1278 s and 152.4 core-minutes (Y, over the 150) and 1258 s and
 145.8 (Z). In run Z the runs' summed time was 8587 s against run U's 6012 s, 1.43 times,
 with each bench's share within 1.1 points of run U's: the host, not the design, set the cost.
-On such a host the margin left for the regulation loop and the band is 4 core-minutes, not
-49.
+Run AA, the same on commit 55fb53b (this table's), was green at 1263 s and 148.4. On such a
+host the margin left for the regulation loop and the band is 2 to 4 core-minutes, not 49.
 
 What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
 100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
