@@ -32,8 +32,10 @@ G0 = 0.34                          # first gate's left edge
 ACT = (0.0, 3.0)                   # Activ: 3 um fingers
 TN_PLATE = (-4.6, -0.20)           # Metal2 to Metal5 below the Activ: gate pads, B's drains
 TP_PLATE = (3.20, 7.60)            # the half-turn image of TN_PLATE about y = 1.5
-TN_TOP = (-4.6, 0.50)              # TopMetal1 and TopMetal2 of the plates: TM2.b apart
+TN_TOP = (-4.6, 0.50)              # TopMetal1 of the plates: TM2.b apart, as TopMetal2
 TP_TOP = (2.50, 7.60)
+TN_TM2 = (-4.5, 0.50)              # TopMetal2: TM2.b apart, 5.0 wide at most (TM2.bR)
+TP_TM2 = (2.50, 7.50)
 TAIL = (0.05, 2.95)                # Metal3 bus over the whole Activ, Mn.e from each plate
 VIAS = (0.05, 2.95)                # Via1 along every strip
 RING = (-5.10, 8.10)               # substrate-tie ring, outer edges, 0.5 wide
@@ -97,9 +99,11 @@ def build():
     # ------------------------------------------------------------- TP and TN
     # Every metal from Metal2 to TopMetal2, full via arrays, the whole length; the top metals
     # stop TM2.b short of the middle.
-    for lo, hi, top in ((TN_PLATE[0], TN_PLATE[1], TN_TOP), (TP_PLATE[0], TP_PLATE[1], TP_TOP)):
+    for lo, hi, top, tm2 in ((TN_PLATE[0], TN_PLATE[1], TN_TOP, TN_TM2),
+                             (TP_PLATE[0], TP_PLATE[1], TP_TOP, TP_TM2)):
         kit.via_stack(cell, "Metal2", "Metal5", 0.0, lo, W, hi)
-        kit.via_stack(cell, "Metal5", "TopMetal2", 0.0, top[0], W, top[1])
+        kit.via_stack(cell, "Metal5", "TopMetal1", 0.0, top[0], W, top[1])
+        kit.via_stack(cell, "TopMetal1", "TopMetal2", 0.0, tm2[0], W, tm2[1])
 
     # ------------------------------------------------------------- dummies and ring
     kit.ptap_ring(cell, 0.0, RING[0], W, RING[1], 0.5)
@@ -119,8 +123,8 @@ def build():
     turned = kit.gdstk.Cell("vco_pair_group")
     kit.place(turned, cell, RING[1], 0.0, rotation=math.pi / 2)
     g = kit.Group(turned, (0.0, 0.0, h, W))
-    for name, (y0, y1) in (("TP", TP_TOP), ("TN", TN_TOP)):
-        for metal in ("TopMetal1", "TopMetal2"):
+    for name, top, tm2 in (("TP", TP_TOP, TP_TM2), ("TN", TN_TOP, TN_TM2)):
+        for metal, (y0, y1) in (("TopMetal1", top), ("TopMetal2", tm2)):
             g.add_pin(name, metal, (RING[1] - y1, 0.0, RING[1] - y0, W))
     g.add_pin("TAIL", "Metal3", (RING[1] - TAIL[1], 0.0, RING[1] - TAIL[0], X_M))
     g.add_pin("VSS", "Metal1", (0.0, 0.0, 0.5, W))                       # both ring sides

@@ -220,7 +220,7 @@ Metal2 to Metal5 88 mOhm/sq, TopMetal1 18, TopMetal2 11) and salicided poly's 7 
 | path, one side | made of | r (ohm) | C behind it | share of Rp |
 |---|---|---|---|---|
 | coil exit down the rail to the pair's join | TopMetal2 exit 4 um (0.02); rail 11.8 um with spine 2.5 um in parallel, 97 um (0.080); join 18.7 um, TopMetal2 15.1 um with TopMetal1 5.8 um (0.011) | 0.11 | pair and varactor, about 0.9 pF | 0.6% |
-| the pair's plate, along its length | TopMetal2 and TopMetal1 5.1 um, Metal2 to Metal5 4.4 um, 103.7 um, fed from one end (0.117, a third of it for the spread load) | 0.04 | pair, about 0.65 pF | 0.1% |
+| the pair's plate, along its length | TopMetal2 5.0 um, TopMetal1 5.1 um, Metal2 to Metal5 4.4 um, 103.7 um, fed from one end (0.118, a third of it for the spread load) | 0.04 | pair, about 0.65 pF | 0.1% |
 | plate to the pair's drains | 8 contacts and 7 Via1 a strip, 48 strips | 0.07 | drains, about 250 fF | 0.1% |
 | plate to the pair's gates | 10 poly contacts and 8 Via1 a unit, 48 units | 0.05 | gates, about 400 fF | 0.2% |
 | the pair's gate resistance (J2) | 7 ohm/sq x 3 um / (3 x 0.13 um) a finger, contacted at one end, 96 fingers | 0.56 | gates, about 400 fF | 0.7% |

@@ -324,3 +324,9 @@ Each failure met while designing rufwakevco: what failed, its cause, its fix.
     the first clock edge at 2 ns), and the step control collapsed there. Fix: the draws start
     half a step late (trrandom's delay tsn/2) in the start-up, re-enable and system decks; run
     T's three failing folders then ran through (scratch), with rshunt kept.
+
+51. **The pair's TopMetal2 plates broke TM2.bR**: both 5.1 um wide, 2.0 um apart over a 118 um
+    run with their joins to the bank, where a line wider than 5.0 um over more than 50 um needs
+    5.0 um. The kit's deck, as signoff runs it, reports nothing there; the same separation
+    check run with shielding off finds it (scratch). Fix: each TopMetal2 plate 5.0 um wide, its
+    outer edge 0.1 um in; TopMetal1 keeps 5.1 um, since TopMetal1 has no such rule.
