@@ -361,6 +361,10 @@ empty HOME, were green at 1278 s and 152.4 core-minutes (Y, over the 150) and 12
 with each bench's share within 1.1 points of run U's: the host, not the design, set the cost.
 Run AA, the same on commit 55fb53b (this table's), was green at 1263 s and 148.4. On such a
 host the margin left for the regulation loop and the band is 2 to 4 core-minutes, not 49.
+Run AB, the same on commit 70c4d9a (the pair's TopMetal2 plates 0.1 um narrower, 0.07 fF
+less wiring capacitance a side), was green at 1575 s but took 181.4 core-minutes, over the
+150: its runs' summed time was 10759 s, 1.25 times run Z's, and the two benches that read no
+layout, logic and flow, took 1.38 and 1.40 times their run Z time.
 
 What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
 100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
