@@ -644,8 +644,15 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
 - **Run W**: ``.ci/run`` on a clean clone of commit 31cdd66, alone on the machine, with an
   empty HOME: both configurations SIGNOFF PASS (848 s and 70 s), 881 s, 100.2 core-minutes,
   214 tests passed; every row's values equal to run U's.
+- **Runs AB and AC**: ``.ci/run`` on clean clones of commits 70c4d9a and c42542a (the pair's
+  TopMetal2 plates 5.0 um wide, then a note), each alone on a later host with an empty HOME:
+  both configurations SIGNOFF PASS, 214 tests passed; 1575 s and 181.4 core-minutes (AB),
+  1578 s and 184.5 (AC), over the 150 (doc/design.md, 5).
+- **Run AD**: ``make rc-loss`` in run AC's clone of commit c42542a: its typical 85 C loopgain
+  run, with KLU, stopped at code 5's operating point and was run again without KLU
+  (doc/design.md, 4.3).
 - **Run K**: ``make crossings`` with its six corner crossings left out (``CROSSINGS=``), on
-  the final layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
+  run U's layout: the coil's inductance at -3% and +3% at slow_cmin and fast_cmax.
 - **Scratch**: single-bench runs of the helpers and of the layout work, named in each row with
   the tree they ran on.
 
@@ -671,8 +678,9 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
      - ``make rc-loss``: c, rc hot typical and rc hot maximum side by side
      - run H (7cecfb8): Rp at code 0 -10.9% (typical, 85 C), loop gain 2.467 with maximum
        sheets; run R (plain core): -8.2 to -9.2% at the nine points, loop gain 2.548
-       (typical) and 2.520 (maximum), at least 2.5; the 4.6% budget missed after three
-       attempts (doc/failures.md, 40), open in signoff/pending
+       (typical) and 2.520 (maximum), at least 2.5; run AD (the core as drawn now): -8.25
+       to -9.21%, 2.548 and 2.516; the 4.6% budget missed after three attempts
+       (doc/failures.md, 40), open in signoff/pending
    * - J2
      - medium
      - The pair's gate resistance was counted nowhere: 6 um fingers contacted at one end,
@@ -694,9 +702,9 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
        shapes; the c extraction's TP and TN capacitance
      - run U: 0 differences but the named exceptions (the tail and the pins below it, the
        pair's TAIL exit, the PCells' pin annotations, a 5 nm grid step); each planted shape
-       found; the c extraction (``make extract``, final layout): TP 283.86 fF and
+       found; the c extraction (``make extract``, run U's layout): TP 283.86 fF and
        TN 283.86 fF to the other nets, 36.03 fF between them (run L's core: 223.0 and
-       222.7 fF)
+       222.7 fF; the core of c42542a, run AC: 283.79 fF each, 36.03 fF between)
    * - J4
      - medium
      - layout/ held a schematic writer, a placer and a track assigner (a LOGIC table, a

@@ -119,12 +119,12 @@ it exceeds 1.65 V during start-up over mismatch samples (the datasheet's section
 
 The sign-off's extraction has no wire resistance. The recorded rc extraction, `make rc-loss`,
 measures it outside CI with the metal's sheet and cut resistance at the bench's temperature,
-typical and maximum, and the pair's gate resistance (design review J1, J2). In run R, `make
-rc-loss` in the work tree of commit 66417af (the layout of run U), the wiring cost Rp 8.2 to
-9.2% at 85 C with typical sheets, 9.20% at code 0, against the architecture's budget of
+typical and maximum, and the pair's gate resistance (design review J1, J2). In run AD, `make
+rc-loss` on a clean clone of commit c42542a (the core as drawn now), the wiring cost Rp 8.2
+to 9.2% at 85 C with typical sheets, 9.21% at code 0, against the architecture's budget of
 4.6%: missed after three attempts (doc/failures.md, 40), it is a row of signoff/pending. The
 least loop gain at slow and 85 C reads 2.722 on the c extraction, 2.548 with the wiring at
-typical sheets and 2.520 at maximum sheets, at least 2.5 on all three (doc/design.md, 4.3).
+typical sheets and 2.516 at maximum sheets, at least 2.5 on all three (doc/design.md, 4.3).
 
 Four planted faults, each a patch applied to a copy, are caught in run U: a one-shot resistor
 returned to VDD (by powerdown, 12.67 uA at fast), vco_ctrl loading band without band_wr (by

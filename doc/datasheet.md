@@ -201,7 +201,7 @@ named).
 | tank amplitude | 0.577 to 0.647 V differential peak over the 16 tuning points (tune bench) |
 | BOOST width | 72.1 ns (57.6 fast, 93.3 slow), start-up bench |
 | supply power | 3.53 mW, reference included |
-| vco_core | 111.6 um x 281.24 um as drawn, 31,410 um^2 by the sign-off (vco_core.area_um2); 1516.6 fF of wiring, 283.86 fF of it on TP and 283.86 fF on TN to the other nets, 36.03 fF between them (section 10) |
+| vco_core | 111.6 um x 281.24 um as drawn, 31,410 um^2 by the sign-off (vco_core.area_um2); 1516.5 fF of wiring, 283.79 fF of it on TP and 283.79 fF on TN to the other nets, 36.03 fF between them (section 10) |
 
 ## 6. Tuning
 
@@ -516,9 +516,9 @@ it, which are single-ended; the pair's TAIL exit; the PCells' pin annotations; a
 the grid in the PCells' contact rows).
 
 KLayout's DRC finds zero errors and netgen's LVS matches the schematic, 111 devices and 12
-ports (signoff/vco_core.toml, SIGNOFF PASS in run U). Magic's capacitance-only extraction
-puts 1516.6 fF of wiring in the core (vco_core.wiring_fF, run U). Summed from the extracted
-netlist of the same layout (`make extract`), 283.86 fF of it is on TP and 283.86 fF on TN, to
+ports (signoff/vco_core.toml, SIGNOFF PASS in run AC). Magic's capacitance-only extraction
+puts 1516.5 fF of wiring in the core (vco_core.wiring_fF, run AC). Summed from the extracted
+netlist of the same layout (`make extract`), 283.79 fF of it is on TP and 283.79 fF on TN, to
 the other nets, and 36.03 fF between them; the two sides' equal figures follow from the
 mirrored halves (run L's core: 223.0 fF and 222.7 fF). The 3 um fingers' wider plates add
 about 45 fF differential over run L's core, which the trim to 5 + 2 fine units puts back
@@ -526,8 +526,8 @@ about 45 fF differential over run L's core, which the trim to 5 + 2 fine units p
 
 ![vco_core as drawn](img/layout.png)
 
-*vco_core as drawn, the layout of run U, plotted by `$PYTHON_EXE doc/layout_png.py` at commit
-ff6c9bc: the pair, the bank, the varactors and the tail are boxed and named, and the two
+*vco_core as drawn, the layout of runs AC and AD, plotted by `$PYTHON_EXE doc/layout_png.py`
+at commit c42542a: the pair, the bank, the varactors and the tail are boxed and named, and the two
 places left empty, the bank's row 7 for the band group and the tail's ROOM for the regulated
 leg and the band units, are marked.*
 
@@ -688,7 +688,7 @@ and hot holds 2.5 with the wiring's resistance as well (doc/failures.md, 32). It
 J2). The larger pair's gates and the plates add capacitance on TP and TN, so the fixed MIM is
 trimmed from the first core's 9 + 3 fine units to 5 + 2, which puts the band back
 (doc/failures.md, 33; doc/design.md, 1.2). Even so the wiring costs Rp 8.2 to 9.2% at 85 C
-(run R), over the architecture's budget (section 14).
+(run AD), over the architecture's budget (section 14).
 
 **Thick top metal for the coil.** The coil is drawn on TopMetal2, the kit's 3 um top metal at
 11 mOhm/sq, which gives Q 13.5 at 2.4 GHz for 3.9 nH in a 300 um outline (section 9). The
@@ -720,19 +720,19 @@ doc/design.md and doc/failures.md.
   over 8 mismatch samples (1.640 V) and 16 mV during start-up (1.634 V), both at fast and cold
   (run U).
 - The other least margins are the loop gain at slow and hot, 2.722 against 2.5 on the
-  sign-off's extraction (run U) and 2.520 with the wiring's resistance at maximum sheets (run
-  R), and the coverage, 63.0 MHz at the low end of the band and 62.4 MHz at the high end (run
+  sign-off's extraction (run U) and 2.516 with the wiring's resistance at maximum sheets (run
+  AD), and the coverage, 63.0 MHz at the low end of the band and 62.4 MHz at the high end (run
   U). The amplitude-regulation loop of later work would lower the swing, which restores the
   oxide's margin, and widen the loop gain's. The system bench's woken tank sits 10.1 MHz inside
   code 5's range at slow (run U); that is VTUNE's headroom within the written code, not a
   margin.
 - The wiring's resistance costs more of the tank's Rp than the architecture's budget allows.
   The sign-off extracts capacitance only, so no row of CI sees it; the recorded rc extraction,
-  `make rc-loss`, does. In run R, on the plain core, the wiring cost Rp 8.2 to 9.2% at 85 C
-  with typical sheets, 9.20% at code 0, against the budget of 4.6%: the budget is missed after
-  three attempts (doc/failures.md, 40), and signoff/pending holds it. The loop gain at slow
-  and hot still holds 2.5: 2.722 on the c extraction, 2.548 with the wiring at typical sheets
-  and 2.520 at maximum sheets, all at 85 C (doc/design.md, 4.3).
+  `make rc-loss`, does. In run AD, on the core as drawn now, the wiring cost Rp 8.2 to 9.2% at
+  85 C with typical sheets, 9.21% at code 0, against the budget of 4.6%: the budget is missed
+  after three attempts (doc/failures.md, 40), and signoff/pending holds it. The loop gain at
+  slow and hot still holds 2.5: 2.722 on the c extraction, 2.548 with the wiring at typical
+  sheets and 2.516 at maximum sheets, all at 85 C (doc/design.md, 4.3).
 - The coverage carries an allowance of -3% and +3% on the coil's inductance (section 9), not
   the 6% by which a held-out coil's field-solver model differed from the sizer's: a coil 6%
   below its model misses coverage_low at slow_cmin by 17.0 MHz (commit 6a85fa8, on the layout

@@ -254,7 +254,7 @@ terminals: their node "tail" otherwise lies at the tail mirror's drain, below th
 wiring's drop, and the replica's gm would read high (doc/failures.md, 35).
 
 Each copy runs loopgain at slow and 85 C (c, typ85, max85) and tune at slow_cmin (c, typm40)
-and fast_cmax (c, typ85), with KLU. Two runs were recorded:
+and fast_cmax (c, typ85), with KLU. Three runs were recorded:
 
 - **Run H**, the layout of commit 7cecfb8 (before this redraw), in a worktree of it with this
   script: Rp at code 0 706.1 ohm (c), 629.1 (typ85, -10.9%) and 609.0 (max85); least loop
@@ -273,22 +273,31 @@ and fast_cmax (c, typ85), with KLU. Two runs were recorded:
 | f_high at fast_cmax (GHz) | 2.512 | 2.518 | +0.23% | | |
 | least overlap at fast_cmax (MHz) | 33.45 | 36.28 | | | |
 
+- **Run AD**, the layout of commit c42542a (the core as drawn now: the pair's TopMetal2
+  plates 5.0 um wide, doc/failures.md, 51), in run AC's clean clone. Its c column and both
+  tune runs print run R's figures above to the digits shown. Typical sheets: Rp -8.25 to
+  -9.21% at the nine points (643.0 ohm at code 0, 486.9 at code 7, 722.4 at 1.08 V), least
+  loop gain 2.548; maximum sheets: -10.80 to -11.79% (624.7, 471.6 and 705.0 ohm), least
+  loop gain 2.516. Its typical loopgain run, with KLU, stopped at code 5's operating point
+  (a singular matrix at a B1N inverter's drain, then source stepping failed) and was killed
+  after an hour; run again without KLU it took 12.8 minutes, codes 0 to 4 equal to its KLU run's.
+
 The coverage margins stay 33 MHz or more on both extractions: coverage_low 63.0 and 63.1 MHz
 (slow_cmin), coverage_high 62.4 and 68.3 MHz (fast_cmax), overlap 33.5 and 36.3 MHz.
 
-The loop gain at slow and hot with maximum sheets is 2.520, at least 2.5 as the work order
-asks. The wiring costs Rp 8.2 to 9.2% at 85 C with typical sheets, over the 4.6% budget
-(4.6% before the band group's 0.4%): that budget stays open in signoff/pending. Three
-attempts are recorded in doc/failures.md (40): the plain core (9.1% at code 0), one
-TopMetal2 sheet over the rows (9.3%), and TopMetal1 and TopMetal2 wings beside the pair
-(8.7%, with 6 ohm of Rp lost to their capacitance on the c extraction). Scratch runs on the
-typical 85 C netlists of those layouts, each moving one group of terminals onto the port (the
-rest as extracted), gave Rp at code 0 646.7 ohm (MIMs), 649.6 (varactors), 652.2 (pair
-drains) and 655.3 (pair gates' wiring) against 635.7 (attempt 2); and on attempt 1 (commit
-6b6ffcb, one fine MIM unit more than the final core), 644.0 with the gate resistance alone
-removed, 684.6 with every TP and TN wire resistor shorted and 645.4 with every other wire
-resistor shorted, against 637.4. The loss is spread over the tank's paths, with the pair's
-connections the largest part, and no single wire dominates.
+The loop gain at slow and hot with maximum sheets is 2.516 (run AD; 2.520 in run R), at least
+2.5 as the work order asks. The wiring costs Rp 8.2 to 9.2% at 85 C with typical sheets, over
+the 4.6% budget (4.6% before the band group's 0.4%): that budget stays open in signoff/pending.
+Three attempts are recorded in doc/failures.md (40): the plain core (9.1% at code 0), one
+TopMetal2 sheet over the rows (9.3%), and TopMetal1 and TopMetal2 wings beside the pair (8.7%,
+with 6 ohm of Rp lost to their capacitance on the c extraction). Scratch runs on the typical
+85 C netlists of those layouts, each moving one group of terminals onto the port (the rest as
+extracted), gave Rp at code 0 646.7 ohm (MIMs), 649.6 (varactors), 652.2 (pair drains) and
+655.3 (pair gates' wiring) against 635.7 (attempt 2); and on attempt 1 (commit 6b6ffcb, one
+fine MIM unit more than the final core), 644.0 with the gate resistance alone removed, 684.6
+with every TP and TN wire resistor shorted and 645.4 with every other wire resistor shorted,
+against 637.4. The loss is spread over the tank's paths, with the pair's connections the
+largest part, and no single wire dominates.
 
 ### 4.4 Current density (design review K12)
 
@@ -364,7 +373,8 @@ host the margin left for the regulation loop and the band is 2 to 4 core-minutes
 Run AB, the same on commit 70c4d9a (the pair's TopMetal2 plates 0.1 um narrower, 0.07 fF
 less wiring capacitance a side), was green at 1575 s but took 181.4 core-minutes, over the
 150: its runs' summed time was 10759 s, 1.25 times run Z's, and the two benches that read no
-layout, logic and flow, took 1.38 and 1.40 times their run Z time.
+layout, logic and flow, took 1.38 and 1.40 times their run Z time. Run AC, on commit
+c42542a (that note), took 1578 s and 184.5 core-minutes.
 
 What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
 100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
