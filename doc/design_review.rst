@@ -648,6 +648,9 @@ Runs of this section, besides run R and run H (doc/design.md, 4.3):
   TopMetal2 plates 5.0 um wide, then a note), each alone on a later host with an empty HOME:
   both configurations SIGNOFF PASS, 214 tests passed; 1575 s and 181.4 core-minutes (AB),
   1578 s and 184.5 (AC), over the 150 (doc/design.md, 5).
+- **Run AE**: the same on commit 46f2aaa (the core's figures in the documents): both
+  configurations SIGNOFF PASS, 214 tests passed, 1510 s and 178.3 core-minutes, over the
+  150; the cost table of doc/design.md, 5 is from it.
 - **Run AD**: ``make rc-loss`` in run AC's clone of commit c42542a: its typical 85 C loopgain
   run, with KLU, stopped at code 5's operating point and was run again without KLU
   (doc/design.md, 4.3).

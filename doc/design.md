@@ -280,7 +280,8 @@ and fast_cmax (c, typ85), with KLU. Three runs were recorded:
   loop gain 2.548; maximum sheets: -10.80 to -11.79% (624.7, 471.6 and 705.0 ohm), least
   loop gain 2.516. Its typical loopgain run, with KLU, stopped at code 5's operating point
   (a singular matrix at a B1N inverter's drain, then source stepping failed) and was killed
-  after an hour; run again without KLU it took 12.8 minutes, codes 0 to 4 equal to its KLU run's.
+  after an hour; run again without KLU it took 12.8 minutes, codes 0 to 4 equal to its KLU
+  run's.
 
 The coverage margins stay 33 MHz or more on both extractions: coverage_low 63.0 and 63.1 MHz
 (slow_cmin), coverage_high 62.4 and 68.3 MHz (fast_cmax), overlap 33.5 and 36.3 MHz.
@@ -332,7 +333,7 @@ Run U, the final `.ci/run` of this step on a clean clone with an empty HOME on 8
 878 s of signoff and 100.7 core-minutes of CPU (user plus sys, which .ci/run prints): within
 the work order's 110, which leaves 25 for the regulation loop and 15 for the band inside the
 150 of CI's budget (and 9 to spare). The table gives each bench's runs in run U and in run
-Z, the last clean clone (below), and their summed run time, one thread a run, from its
+AE, the final clean clone (below), and their summed run time, one thread a run, from its
 folders' timestamps (benches/measure/ci_cost.py: a run from its run.log.cmd to its run.log,
 a command bench from its folder's first to last file, a fault whole). Its core-minutes are
 its share of the runs' time times that run's CPU time, so the build, DRC, LVS, extraction and
@@ -341,40 +342,43 @@ includes the waiting of ten runs on eight cores. Run V, the same circuits with t
 defaults refitted, took 104.8 core-minutes while run R's rc runs shared the machine; run W,
 the final commit alone on the machine, 881 s and 100.2.
 
-| bench | runs | run U: run time (s) | share | core-minutes | run Z: run time (s) | share | core-minutes |
+| bench | runs | run U: run time (s) | share | core-minutes | run AE: run time (s) | share | core-minutes |
 |---|---|---|---|---|---|---|---|
-| rufwakevco: startup | 18 | 2655 | 44.2% | 44.5 | 3816 | 44.4% | 64.8 |
-| rufwakevco: startup_reenable | 5 | 858 | 14.3% | 14.4 | 1213 | 14.1% | 20.6 |
-| rufwakevco: tune | 5 | 837 | 13.9% | 14.0 | 1286 | 15.0% | 21.8 |
-| rufwakevco: system | 5 | 468 | 7.8% | 7.8 | 663 | 7.7% | 11.3 |
-| rufwakevco: oxide | 14 | 394 | 6.6% | 6.6 | 540 | 6.3% | 9.2 |
-| rufwakevco: noise | 5 | 161 | 2.7% | 2.7 | 225 | 2.6% | 3.8 |
-| rufwakevco: buffer | 5 | 138 | 2.3% | 2.3 | 218 | 2.5% | 3.7 |
-| vco_core: core_loopgain | 5 | 108 | 1.8% | 1.8 | 126 | 1.5% | 2.1 |
-| rufwakevco: flow | 1 | 71 | 1.2% | 1.2 | 88 | 1.0% | 1.5 |
-| rufwakevco: fault vco_ctrl_band_without_wr | 1 | 67 | 1.1% | 1.1 | 46 | 0.5% | 0.8 |
-| rufwakevco: model | 1 | 61 | 1.0% | 1.0 | 88 | 1.0% | 1.5 |
-| rufwakevco: fault bank_b2_on_b1 | 1 | 51 | 0.8% | 0.8 | 89 | 1.0% | 1.5 |
-| rufwakevco: loopgain | 6 | 34 | 0.6% | 0.6 | 44 | 0.5% | 0.7 |
-| rufwakevco: power | 1 | 32 | 0.5% | 0.5 | 43 | 0.5% | 0.7 |
-| rufwakevco: logic | 1 | 30 | 0.5% | 0.5 | 39 | 0.5% | 0.7 |
-| rufwakevco: powerdown | 5 | 25 | 0.4% | 0.4 | 28 | 0.3% | 0.5 |
-| rufwakevco: fault oneshot_rc_from_vdd | 1 | 16 | 0.3% | 0.3 | 27 | 0.3% | 0.5 |
-| vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 | 6 | 0.1% | 0.1 |
-| all runs | 81 | 6012 | 100% | 100.7 | 8587 | 100% | 145.8 |
+| rufwakevco: startup | 18 | 2655 | 44.2% | 44.5 | 4915 | 46.4% | 82.8 |
+| rufwakevco: startup_reenable | 5 | 858 | 14.3% | 14.4 | 1425 | 13.5% | 24.0 |
+| rufwakevco: tune | 5 | 837 | 13.9% | 14.0 | 1559 | 14.7% | 26.2 |
+| rufwakevco: system | 5 | 468 | 7.8% | 7.8 | 763 | 7.2% | 12.8 |
+| rufwakevco: oxide | 14 | 394 | 6.6% | 6.6 | 705 | 6.7% | 11.9 |
+| rufwakevco: noise | 5 | 161 | 2.7% | 2.7 | 262 | 2.5% | 4.4 |
+| rufwakevco: buffer | 5 | 138 | 2.3% | 2.3 | 229 | 2.2% | 3.8 |
+| vco_core: core_loopgain | 5 | 108 | 1.8% | 1.8 | 175 | 1.6% | 2.9 |
+| rufwakevco: flow | 1 | 71 | 1.2% | 1.2 | 106 | 1.0% | 1.8 |
+| rufwakevco: fault vco_ctrl_band_without_wr | 1 | 67 | 1.1% | 1.1 | 43 | 0.4% | 0.7 |
+| rufwakevco: model | 1 | 61 | 1.0% | 1.0 | 103 | 1.0% | 1.7 |
+| rufwakevco: fault bank_b2_on_b1 | 1 | 51 | 0.8% | 0.8 | 86 | 0.8% | 1.4 |
+| rufwakevco: loopgain | 6 | 34 | 0.6% | 0.6 | 55 | 0.5% | 0.9 |
+| rufwakevco: power | 1 | 32 | 0.5% | 0.5 | 44 | 0.4% | 0.7 |
+| rufwakevco: logic | 1 | 30 | 0.5% | 0.5 | 42 | 0.4% | 0.7 |
+| rufwakevco: powerdown | 5 | 25 | 0.4% | 0.4 | 40 | 0.4% | 0.7 |
+| rufwakevco: fault oneshot_rc_from_vdd | 1 | 16 | 0.3% | 0.3 | 30 | 0.3% | 0.5 |
+| vco_core: fault pair_gate_wrong_side | 1 | 5 | 0.1% | 0.1 | 7 | 0.1% | 0.1 |
+| all runs | 81 | 6012 | 100% | 100.7 | 10589 | 100% | 178.3 |
 
-Runs Y and Z, `.ci/run` on clean clones of commits d747019 and 6f25aa8 (documents, comments
-and one test changed since run W; no circuit or bench), each alone on a later host with an
-empty HOME, were green at 1278 s and 152.4 core-minutes (Y, over the 150) and 1258 s and
-145.8 (Z). In run Z the runs' summed time was 8587 s against run U's 6012 s, 1.43 times,
-with each bench's share within 1.1 points of run U's: the host, not the design, set the cost.
-Run AA, the same on commit 55fb53b (this table's), was green at 1263 s and 148.4. On such a
-host the margin left for the regulation loop and the band is 2 to 4 core-minutes, not 49.
-Run AB, the same on commit 70c4d9a (the pair's TopMetal2 plates 0.1 um narrower, 0.07 fF
-less wiring capacitance a side), was green at 1575 s but took 181.4 core-minutes, over the
-150: its runs' summed time was 10759 s, 1.25 times run Z's, and the two benches that read no
-layout, logic and flow, took 1.38 and 1.40 times their run Z time. Run AC, on commit
-c42542a (that note), took 1578 s and 184.5 core-minutes.
+Runs Y and Z, `.ci/run` on clean clones of commits d747019 and 6f25aa8 (documents, comments and
+one test changed since run W; no circuit or bench), each alone on a later host with an empty
+HOME, were green at 1278 s and 152.4 core-minutes (Y, over the 150) and 1258 s and 145.8 (Z).
+In run Z the runs' summed time was 8587 s against run U's 6012 s, 1.43 times, with each bench's
+share within 1.1 points of run U's: the host, not the design, set the cost. Run AA, the same on
+commit 55fb53b, was green at 1263 s and 148.4. On such a host the margin left for the
+regulation loop and the band is 2 to 4 core-minutes, not 49. Run AB, the same on commit 70c4d9a
+(the pair's TopMetal2 plates 0.1 um narrower, 0.07 fF less wiring capacitance a side), was
+green at 1575 s but took 181.4 core-minutes, over the 150: its runs' summed time was 10759 s,
+1.25 times run Z's, and the two benches that read no layout, logic and flow, took 1.38 and 1.40
+times their run Z time. Run AC, on commit c42542a (that note), took 1578 s and 184.5
+core-minutes, and run AE, on commit 46f2aaa (the core's figures in the documents), 1510 s and
+178.3, the table's last columns. On this host CI runs about 30 core-minutes over its 150, with
+no circuit or bench changed beyond the pair's plates; bringing it back under is open, the
+start-up bench first.
 
 What brought it from run N's 124 core-minutes (the review's clean clone of 7cecfb8: 128.7) to
 100.7, without taking a corner, sample, code or window from any row (helper B's scratch runs
